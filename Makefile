@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/kotar.toml
 
-.PHONY: setup main test unit signoff tables plots
+.PHONY: setup main test unit signoff tables plots crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
@@ -28,3 +28,13 @@ tables:
 plots: setup
 	signoff sim $(CONFIG) main --corner tt
 	$(PYTHON) tools/plot_main.py build/signoff/kotar.sim.main/spec/main/tt --out doc/plots/main_tt.png
+
+# shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := s11 gain thd vce startup loop ctrl
+CROSSING_CONFIG := benches/crossings.toml
+crossings: setup
+	mkdir -p build/crossings
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner slow_cold --at vdd=2.625 -j 4 --out build/crossings/ss_cold_high_supply | tee build/crossings/ss_cold_high_supply.log
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner fast_hot --at vdd=2.375 -j 4 --out build/crossings/ff_hot_low_supply | tee build/crossings/ff_hot_low_supply.log
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ss_passives_fast -j 4 --out build/crossings/ss_passives_fast | tee build/crossings/ss_passives_fast.log
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ff_passives_slow -j 4 --out build/crossings/ff_passives_slow | tee build/crossings/ff_passives_slow.log

@@ -1,10 +1,16 @@
 KOTAR design review
 ===================
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. Each row below is a failing case they showed,
-how the design answers it, and the run that covers it. Rows 11 to 13 come
-from a second reading of the plan.
+The plan was checked before design work against the specification alone,
+by working concrete cases through it by hand: headroom, range, stability and
+start-up at the worst corner, with real loads and parasitics. Each row below
+is a failing case found that way, how the design answers it, and the run that
+covers it. Rows 11 to 13 come from a second pass over the plan. Rows 14 to 22
+come from the first circuit: its netlists and the waveforms of every bench at
+every corner were read, the noise was broken down by device, independent decks
+were run against it, and slips were planted in a copy of the measurement code
+to see which ones its tests missed. Each suspected cause was then confirmed by
+one controlled change in a scratch copy.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,63 @@
+KOTAR recovery from an overload burst
+.include $ROOT/cells/kotar.sp
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/transducer.inc
+
+* select the range, 0 for the 50 ohm match and 1 for the 200 ohm match
+.param high_range = 0
+
+* A 5 mV pilot at 2 MHz gives about 1 mV at the pad and 10 mV at the load,
+* small enough to stay linear. The 300 mV burst puts about 130 mV peak on
+* the pad, five times the 25 mV peak of full scale, for ten cycles.
+.param pilot_peak = 5m
+.param burst_peak = 300m
+.param burst_start = 30u
+.param burst_stop = 32u
+.param burst_edge = 50n
+
+* ramp the supplies
+vdd vddx 0 pwl(0 0 10u {vdd})
+vdvdd dvddx 0 pwl(0 0 10u {dvdd})
+
+* set the range and keep the amplifier powered
+vrange rangesrc 0 {high_range * dvdd}
+vpd pdsrc 0 0
+
+* build the burst envelope and the echo
+benvelope envelope 0 v = max(0, min(1, min(time - {burst_start}, {burst_stop} - time) / {burst_edge}))
+becho echo 0 v = {pilot_peak} * sin(2 * pi * 2meg * time)
++ + {burst_peak} * v(envelope) * sin(2 * pi * 5meg * (time - {burst_start}))
+
+* connect the cable-fed 50 ohm transducer, or cut it off through 1 Gohm
+x50 port50 echo bvd50
+xcable port50 end50 coax100cm
+rlink50 end50 pin {high_range ? 1g : 1m}
+
+* connect the direct 200 ohm transducer, or cut it off through 1 Gohm
+x200 port200 echo bvd200
+rlink200 port200 pin {high_range ? 1m : 1g}
+
+xdut in out iref range pd vdd dvdd vss kotar
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(in) v(vddx) v(outl) v(envelope)
+
+foreach range 0 1
+  alterparam high_range = $range
+  reset
+  echo overload: range $range, burst from 30 to 32 us
+  tran 1n 50u 20u 3.9n uic
+  let vpad = v(in)
+  let vload = v(vddx) - v(outl)
+  let burst = v(envelope) > 0
+  if $range = 0
+    wrdata overload_r50.dat vpad vload burst
+  else
+    wrdata overload_r200.dat vpad vload burst
+  end
+end
+.endc
+.end
