@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/kotar.toml
 
-.PHONY: setup main test unit signoff tables plots
+.PHONY: setup main test unit signoff tables plots nodeset
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
@@ -23,6 +23,10 @@ test: setup unit signoff
 
 tables:
 	$(PYTHON) tools/device_table.py --out doc/tables/npn13g2_ft_rb.csv
+
+# operating-point seeds of the AC benches, rerun after every circuit change
+nodeset: setup
+	$(PYTHON) tools/nodeset.py
 
 # datasheet plot of the echo at typical
 plots: setup

@@ -47,7 +47,13 @@ set wr_vecnames
 set wr_singlescale
 * Newton first, then a 300 us transient where it fails
 optran 1 1 1 50n 300u 0
-save v(xdut.b) i(v.xdut.vt) v(xdut.vpf) i(v.xdut.vtb)
+save v(xdut.b) i(v.xdut.vt) v(xdut.vpf) i(v.xdut.vtb) v(in) v(vdd) v(xdut.xloop.xgain.sl)
+
+* live operating point: Q1's 2.5 mA across its 120 ohm load, X one Vbe above E
+set q1_drop_min = 0.15
+set q1_drop_max = 0.5
+set x_min = 0.6
+set x_max = 1.1
 
 * signal loop at B, 1 MHz up, above the servo, for every source case
 foreach k 1 2 3 4 5 6 7 8
@@ -93,14 +99,24 @@ foreach k 1 2 3 4 5 6 7 8
     alterparam s200=1e-3
   end
   reset
-  alter @v.xdut.vt[acmag] = 1
-  alter @i.xdut.it[acmag] = 0
-  ac dec 40 1meg 3g
-  set run1 = $curplot
-  alter @v.xdut.vt[acmag] = 0
-  alter @i.xdut.it[acmag] = 1
-  ac dec 40 1meg 3g
-  wrdata loop_{$name}.dat {$run1}.v(xdut.b) {$run1}.i(v.xdut.vt) v(xdut.b) i(v.xdut.vt)
+
+  * check the operating point, and write no data from a dead one
+  op
+  let q1_drop = v(vdd) - v(xdut.xloop.xgain.sl)
+  let x_level = v(in)
+  echo "loop $name: Q1 load drop $&q1_drop V, X $&x_level V"
+  if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
+    echo "loop $name: ERROR operating point is not alive, no data written"
+  else
+    alter @v.xdut.vt[acmag] = 1
+    alter @i.xdut.it[acmag] = 0
+    ac dec 40 1meg 3g
+    set run1 = $curplot
+    alter @v.xdut.vt[acmag] = 0
+    alter @i.xdut.it[acmag] = 1
+    ac dec 40 1meg 3g
+    wrdata loop_{$name}.dat {$run1}.v(xdut.b) {$run1}.i(v.xdut.vt) v(xdut.b) i(v.xdut.vt)
+  end
 end
 
 * bias loop at the servo output, 50 ohm range with the 1 m cable
@@ -113,13 +129,21 @@ alterparam s10=1e-3
 alterparam rangesel=0
 alterparam rsource=50
 reset
-alter @v.xdut.vtb[acmag] = 1
-alter @i.xdut.itb[acmag] = 0
-ac dec 20 1 100meg
-set run1 = $curplot
-alter @v.xdut.vtb[acmag] = 0
-alter @i.xdut.itb[acmag] = 1
-ac dec 20 1 100meg
-wrdata loop_bias.dat {$run1}.v(xdut.vpf) {$run1}.i(v.xdut.vtb) v(xdut.vpf) i(v.xdut.vtb)
+op
+let q1_drop = v(vdd) - v(xdut.xloop.xgain.sl)
+let x_level = v(in)
+echo "loop bias: Q1 load drop $&q1_drop V, X $&x_level V"
+if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
+  echo "loop bias: ERROR operating point is not alive, no data written"
+else
+  alter @v.xdut.vtb[acmag] = 1
+  alter @i.xdut.itb[acmag] = 0
+  ac dec 20 1 100meg
+  set run1 = $curplot
+  alter @v.xdut.vtb[acmag] = 0
+  alter @i.xdut.itb[acmag] = 1
+  ac dec 20 1 100meg
+  wrdata loop_bias.dat {$run1}.v(xdut.vpf) {$run1}.i(v.xdut.vtb) v(xdut.vpf) i(v.xdut.vtb)
+end
 .endc
 .end

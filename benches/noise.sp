@@ -27,17 +27,39 @@ set wr_singlescale
 * Newton first, then a 300 us transient where it fails
 optran 1 1 1 50n 300u 0
 
+* live operating point: Q1's 2.5 mA across its 120 ohm load, X one Vbe above E
+set q1_drop_min = 0.15
+set q1_drop_max = 0.5
+set x_min = 0.6
+set x_max = 1.1
+
 * 50 ohm source
-noise v(vddx, outl) vsrc lin 1 5meg 5meg
-* the spectrum plot is the current one after each noise run
-wrdata noise_r50.dat inoise_spectrum
+op
+let q1_drop = v(vdd) - v(xdut.xloop.xgain.sl)
+let x_level = v(in)
+echo "noise r50: Q1 load drop $&q1_drop V, X $&x_level V"
+if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
+  echo "noise r50: ERROR operating point is not alive, no data written"
+else
+  noise v(vddx, outl) vsrc lin 1 5meg 5meg
+  * the spectrum plot is the current one after each noise run
+  wrdata noise_r50.dat inoise_spectrum
+end
 
 * 200 ohm source
 alterparam rangesel=1
 alterparam rsource=200
 reset
-noise v(vddx, outl) vsrc lin 1 5meg 5meg
-* the spectrum plot is the current one after each noise run
-wrdata noise_r200.dat inoise_spectrum
+op
+let q1_drop = v(vdd) - v(xdut.xloop.xgain.sl)
+let x_level = v(in)
+echo "noise r200: Q1 load drop $&q1_drop V, X $&x_level V"
+if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
+  echo "noise r200: ERROR operating point is not alive, no data written"
+else
+  noise v(vddx, outl) vsrc lin 1 5meg 5meg
+  * the spectrum plot is the current one after each noise run
+  wrdata noise_r200.dat inoise_spectrum
+end
 .endc
 .end

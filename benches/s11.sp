@@ -23,28 +23,47 @@ xdut in out iref range pd vdd dvdd vss kotar
 set num_threads=1
 * Newton first, then a 300 us transient where it fails
 optran 1 1 1 50n 300u 0
-save v(pin) i(vsrc)
+save v(pin) i(vsrc) v(in) v(vdd) v(xdut.xloop.xgain.sl)
+
+* live operating point: Q1's 2.5 mA across its 120 ohm load, X one Vbe above E
+set q1_drop_min = 0.15
+set q1_drop_max = 0.5
+set x_min = 0.6
+set x_max = 1.1
 
 * sweep the 50 ohm range
-ac dec 40 1meg 40meg
-let zin = v(pin) / (-i(vsrc))
-let s11 = db((zin - 50) / (zin + 50))
-let s11_r50 = 100
-meas ac s11_r50 max s11 from=1meg to=40meg > /dev/null
-set s11_r50 = $&s11_r50
+op
+let q1_drop = v(vdd) - v(xdut.xloop.xgain.sl)
+let x_level = v(in)
+echo "s11 r50: Q1 load drop $&q1_drop V, X $&x_level V"
+if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
+  echo "s11 r50: ERROR operating point is not alive, no figure"
+else
+  ac dec 40 1meg 40meg
+  let zin = v(pin) / (-i(vsrc))
+  let s11 = db((zin - 50) / (zin + 50))
+  let s11_r50 = 100
+  meas ac s11_r50 max s11 from=1meg to=40meg > /dev/null
+  echo "s11_max_r50_db = $&s11_r50"
+end
 
 * sweep the 200 ohm range
 alterparam rangesel=1
 alterparam rsource=200
 reset
-ac dec 40 1meg 40meg
-let zin = v(pin) / (-i(vsrc))
-let s11 = db((zin - 200) / (zin + 200))
-let s11_r200 = 100
-meas ac s11_r200 max s11 from=1meg to=40meg > /dev/null
-set s11_r200 = $&s11_r200
-
-echo "s11_max_r50_db = $s11_r50"
-echo "s11_max_r200_db = $s11_r200"
+op
+let q1_drop = v(vdd) - v(xdut.xloop.xgain.sl)
+let x_level = v(in)
+echo "s11 r200: Q1 load drop $&q1_drop V, X $&x_level V"
+if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
+  echo "s11 r200: ERROR operating point is not alive, no figure"
+else
+  ac dec 40 1meg 40meg
+  let zin = v(pin) / (-i(vsrc))
+  let s11 = db((zin - 200) / (zin + 200))
+  let s11_r200 = 100
+  meas ac s11_r200 max s11 from=1meg to=40meg > /dev/null
+  echo "s11_max_r200_db = $&s11_r200"
+end
 .endc
 .end

@@ -27,4 +27,17 @@ xmr x mrg m vss sg13_hv_nmos w=80u l=0.45u ng=16
 * termination, 50 ohm above 580 MHz, bounds the current loop with IN open
 xrt x t vss rppd w=8u l=1.3u
 xct t vss cap_cmim w=60u l=60u
+
+* 16.2 pF more at X, switched in with MR in the 50 ohm range
+* With IN open the fold's path to X has a pole at (R2 + 50 ohm) x 5.4 pF,
+* which left 31 degrees of margin. One cmim holds at most 8 pF.
+xcs1 x s cap_cmim w=60u l=60u
+xcs2 x s cap_cmim w=60u l=60u
+xcs3 x s cap_cmim w=60u l=60u
+xms s mrg vss vss sg13_hv_nmos w=80u l=0.45u ng=16
+
+* plate bleed, 100 kohm
+* A power-down in the 200 ohm range pulls X down and leaves the plate below
+* VSS, which would kick X at the next change to the 50 ohm range.
+xrs s vss vss rhigh w=1u l=73u
 .ends kotar_core

@@ -141,57 +141,29 @@ def noise_figure_db(inoise, resistance, temperature=NOISE_TEMPERATURE):
 # Gain and bandwidth
 
 
-def tone_ratios(time, pad, load, tones, start, stop, per_tone=40):
-    """Return load over pad at each tone, by single-bin DFTs over [start, stop].
-
-    Every tone must fit a whole number of periods in the window, so the
-    bins do not leak into each other.
-    """
-    tones = np.asarray(tones, dtype=float)
-    span = stop - start
-    cycles = tones * span
-    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6 * np.maximum(cycles, 1)):
-        raise MeasureError(f"the tones do not fit whole periods in {span * 1e6:.6g} us")
-    step = 1 / (per_tone * tones.max())
-    count = int(round(span / step))
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(
-            f"window {start:.6g} to {stop:.6g} s is outside the record "
-            f"{time[0]:.6g} to {time[-1]:.6g} s"
-        )
-    grid, pad_uniform = uniform(time, pad, start, span / count, count)
-    _, load_uniform = uniform(time, load, start, span / count, count)
-    basis = np.exp(-2j * np.pi * np.outer(tones, grid - start))
-    pad_bins = basis @ (pad_uniform - pad_uniform.mean())
-    load_bins = basis @ (load_uniform - load_uniform.mean())
-    if np.any(np.abs(pad_bins) <= 1e-9 * np.max(np.abs(pad_bins))):
-        raise MeasureError("a tone is missing from the pad signal")
-    return load_bins / pad_bins
-
-
-def gain_and_bandwidth(tones, ratios, reference=5e6):
+def gain_and_bandwidth(frequency, ratios, reference=5e6):
     """Return the gain in dB at reference and the upper -3 dB frequency.
 
     The -3 dB point is interpolated in log frequency between the first
-    tone above reference that lies 3 dB down and the tone before it.
+    point above reference that lies 3 dB down and the point before it.
     """
-    tones = np.asarray(tones, dtype=float)
-    order = np.argsort(tones)
-    tones, level = tones[order], 20 * np.log10(np.abs(np.asarray(ratios)[order]))
-    matches = np.flatnonzero(np.isclose(tones, reference))
+    frequency = np.asarray(frequency, dtype=float)
+    order = np.argsort(frequency)
+    frequency, level = frequency[order], 20 * np.log10(np.abs(np.asarray(ratios)[order]))
+    matches = np.flatnonzero(np.isclose(frequency, reference))
     if len(matches) != 1:
-        raise MeasureError(f"no tone at {reference:.6g} Hz")
+        raise MeasureError(f"no point at {reference:.6g} Hz")
     first = matches[0]
     gain = float(level[first])
     edge = gain - 3
     below = np.flatnonzero(level[first:] < edge)
     if len(below) == 0:
         raise MeasureError(
-            f"the gain stays within 3 dB up to the highest tone, {tones[-1]:.6g} Hz"
+            f"the gain stays within 3 dB up to the highest point, {frequency[-1]:.6g} Hz"
         )
     k = first + below[0]
     fraction = (level[k - 1] - edge) / (level[k - 1] - level[k])
-    logf = np.log(tones[k - 1]) + fraction * (np.log(tones[k]) - np.log(tones[k - 1]))
+    logf = np.log(frequency[k - 1]) + fraction * (np.log(frequency[k]) - np.log(frequency[k - 1]))
     return gain, float(np.exp(logf))
 
 
@@ -226,22 +198,28 @@ def return_ratio(v1, i1, v2, i2):
     return w / (1 - w)
 
 
+# Phase at the lowest frequency that still reads as negative feedback
+LAG_LIMIT = -170.0
+LEAD_LIMIT = 45.0
+
+
 def phase_margins(frequency, ratio):
     """Return (crossover, margin in degrees) at every unity crossing of |T|.
 
     The margin is 180 degrees plus the phase of T, unwrapped from its
     value at the lowest frequency, so a loop with one pole has 90. The
-    sweep may start above the dominant pole.
+    sweep may start above the dominant pole, and above poles of a slower
+    loop nested in this one, so the phase there may lag by up to 170
+    degrees. Within 10 degrees of 180 it cannot be told from positive
+    feedback, and it is refused.
     """
     magnitude = np.log(np.abs(ratio))
     if magnitude[0] <= 0:
         raise MeasureError(
             f"|T| is {np.abs(ratio[0]):.4g} at the lowest frequency, not above 1"
         )
-    # A sweep may start above a dominant pole, where T lags by up to 90
-    # degrees, so only a phase outside -135 to +45 degrees is rejected.
     start = np.degrees(np.angle(ratio[0]))
-    if not -135 < start <= 45:
+    if not LAG_LIMIT < start <= LEAD_LIMIT:
         raise MeasureError(
             f"T is not negative feedback at the lowest frequency ({start:.0f} deg)"
         )

@@ -2,7 +2,6 @@
 
 import contextlib
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -147,23 +146,36 @@ def loop_case(path):
     return worst, crossings[-1][0], frequency, ratio, crossings
 
 
+LOOP_CASES = {
+    "r50": ("r50_ref", "r50_open", "r50_tx05", "r50_tx10", "r50_tx15"),
+    "r200": ("r200_ref", "r200_open", "r200_tx"),
+}
+
+
 def loop(folder):
-    """Phase margins of the signal loops and of the bias loop."""
+    """Phase margins of the signal loops and of the bias loop.
+
+    Every source case must have its file, because the bench writes none
+    for a case whose operating point is dead.
+    """
     figures, notes = [], []
-    for group in ("r50", "r200"):
-        paths = sorted(folder.glob(f"loop_{group}_*.dat"))
-        if not paths:
-            raise MeasureError(f"no loop_{group}_*.dat file")
+    missing = [f"loop_{case}.dat" for cases in LOOP_CASES.values() for case in cases
+               if not (folder / f"loop_{case}.dat").is_file()]
+    if not (folder / "loop_bias.dat").is_file():
+        missing.append("loop_bias.dat")
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} missing")
+
+    for group, cases in LOOP_CASES.items():
         margins, case_figures = [], []
-        for path in paths:
-            case = path.stem[len("loop_"):]
-            if not re.fullmatch(r"[a-z0-9_]+", case):
-                raise MeasureError(f"{path.name} does not name a case in a-z, 0-9 and _")
+        for case in cases:
+            path = folder / f"loop_{case}.dat"
             worst, crossover, frequency, ratio, crossings = loop_case(path)
             with reading(path):
                 t40 = measure.magnitude_db_at(frequency, ratio, 40e6)
             margins.append(worst)
-            case_figures += [(f"fc_{case}_mhz", crossover / 1e6), (f"t40_{case}_db", t40)]
+            case_figures += [(f"pm_{case}_deg", worst), (f"fc_{case}_mhz", crossover / 1e6),
+                             (f"t40_{case}_db", t40)]
             for frequency_at, margin in crossings:
                 notes.append(f"{path.name}: crossing at {frequency_at / 1e6:.4g} MHz, "
                              f"margin {margin:.2f} deg")
@@ -289,30 +301,26 @@ def pad_and_load(folder, stem, case):
     return (path, *data.T)
 
 
-GAIN_TONES = (5e6, 30e6, 40e6, 45e6, 50e6, 60e6, 80e6, 100e6)
-GAIN_WINDOW = 2e-6
-GAIN_STEP = 2.05e-9
-
-
 def gain(folder):
-    """Gain at 5 MHz and -3 dB bandwidth from a multitone."""
+    """Gain at 5 MHz and the -3 dB frequency above it from an AC sweep."""
     figures, notes = [], []
     for case in ("r50", "r200"):
-        path, time, vpad, vload = pad_and_load(folder, "gain", case)
+        path = folder / f"gain_{case}.dat"
+        names, data = read_wrdata(path, "frequency", 5, rows=10)
+        if names[1:] != ["vpad", "vpad", "vload", "vload"]:
+            raise MeasureError(f"{path.name} columns are {' '.join(names[1:])}, "
+                               f"not complex vpad and vload")
         with reading(path):
-            start = time[-1] - GAIN_WINDOW
-            # Pad and load share one time grid, so the resampling error
-            # cancels in their ratio and five points a period suffice.
-            check_steps(path, time, start, time[-1], GAIN_STEP)
-            ratios = measure.tone_ratios(time, vpad, vload, GAIN_TONES, start, time[-1])
-            level, bandwidth = measure.gain_and_bandwidth(GAIN_TONES, ratios)
+            vpad = data[:, 1] + 1j * data[:, 2]
+            vload = data[:, 3] + 1j * data[:, 4]
+            if np.any(np.abs(vpad) == 0):
+                raise MeasureError("the pad voltage is zero")
+            level, bandwidth = measure.gain_and_bandwidth(data[:, 0], vload / vpad)
         figures += [
             (f"gain_{case}_db", level),
             (f"bw_{case}_mhz", bandwidth / 1e6),
         ]
-        notes.append(f"{path.name}: " + ", ".join(
-            f"{tone / 1e6:g} MHz {20 * np.log10(abs(r)):.2f} dB"
-            for tone, r in zip(GAIN_TONES, ratios)))
+        notes.append(f"{path.name}: {level:.3f} dB at 5 MHz, -3 dB at {bandwidth / 1e6:.4g} MHz")
     return figures, notes
 
 

@@ -25,52 +25,48 @@ def ragged_grid(stop, smallest, largest, seed=1):
 # Gain and bandwidth
 
 
-def one_pole_multitone(pole, gain, tones, stop, seed=4):
-    """Return a ragged time grid, a multitone pad and its one-pole load."""
-    time = ragged_grid(stop, 0.05e-9, 0.2e-9, seed=seed)
-    pad = np.zeros_like(time)
-    load = np.zeros_like(time)
-    for k, tone in enumerate(tones):
-        phase = np.pi * k * k / len(tones)
-        response = gain / (1 + 1j * tone / pole)
-        pad += 1e-3 * np.cos(2 * np.pi * tone * time + phase)
-        load += 1e-3 * abs(response) * np.cos(2 * np.pi * tone * time + phase + np.angle(response))
-    return time, pad + 0.8, load + 2.2
+def one_pole(pole, gain, points_per_decade=40, stop=1e9):
+    """Return an AC sweep from 5 MHz and a one-pole response on it."""
+    count = int(round(np.log10(stop / 5e6) * points_per_decade)) + 1
+    frequency = 5e6 * 10 ** (np.arange(count) / points_per_decade)
+    return frequency, gain / (1 + 1j * frequency / pole)
 
 
 def test_gain_and_bandwidth_of_one_pole():
-    tones = [5e6, 20e6, 40e6, 45e6, 50e6, 60e6, 80e6]
-    time, pad, load = one_pole_multitone(50e6, 10.0, tones, 3e-6)
-    ratios = measure.tone_ratios(time, pad, load, tones, 1e-6, 3e-6)
-    level, bandwidth = measure.gain_and_bandwidth(tones, ratios)
-    print(f"gain {level:.3f} dB, bandwidth {bandwidth / 1e6:.2f} MHz")
-    assert level == pytest.approx(20 - 10 * np.log10(1 + 0.01), abs=0.02)
-    # the -3 dB point of the 5 MHz level lies near the pole
-    assert bandwidth == pytest.approx(50.5e6, rel=0.03)
+    frequency, ratio = one_pole(50e6, 10.0)
+    level, bandwidth = measure.gain_and_bandwidth(frequency, ratio)
+    print(f"gain {level:.4f} dB, bandwidth {bandwidth / 1e6:.3f} MHz")
+    assert level == pytest.approx(20 - 10 * np.log10(1.01), abs=1e-9)
+    # 3 dB below the 5 MHz level, where 1 + (f / pole)^2 = 10^0.3 (1 + 0.01)
+    assert bandwidth == pytest.approx(50e6 * np.sqrt(10**0.3 * 1.01 - 1), rel=1e-3)
 
 
 @pytest.mark.parametrize("pole", [30e6, 70e6])
 def test_bandwidth_follows_the_pole_both_ways(pole):
-    tones = [5e6, 20e6, 30e6, 40e6, 50e6, 60e6, 70e6, 80e6, 100e6]
-    time, pad, load = one_pole_multitone(pole, 10.0, tones, 3e-6)
-    ratios = measure.tone_ratios(time, pad, load, tones, 1e-6, 3e-6)
-    _, bandwidth = measure.gain_and_bandwidth(tones, ratios)
-    print(f"pole {pole / 1e6:g} MHz: bandwidth {bandwidth / 1e6:.2f} MHz")
-    assert bandwidth == pytest.approx(pole, rel=0.05)
+    frequency, ratio = one_pole(pole, 10.0)
+    _, bandwidth = measure.gain_and_bandwidth(frequency[::-1], ratio[::-1])
+    expected = np.sqrt(10**0.3 * (1 + (5e6 / pole) ** 2) - 1) * pole
+    print(f"pole {pole / 1e6:g} MHz: bandwidth {bandwidth / 1e6:.3f} MHz")
+    assert bandwidth == pytest.approx(expected, rel=1e-3)
+
+
+def test_bandwidth_is_interpolated_in_log_frequency():
+    # 20 dB to 10 MHz, then 10 dB at 100 MHz: 17 dB lies 0.3 decade above 10 MHz,
+    # where a straight line in frequency would give 37 MHz.
+    frequency = np.array([5e6, 10e6, 100e6])
+    ratio = 10 ** (np.array([20.0, 20.0, 10.0]) / 20)
+    level, bandwidth = measure.gain_and_bandwidth(frequency, ratio)
+    print(f"gain {level:.3f} dB, bandwidth {bandwidth / 1e6:.3f} MHz")
+    assert level == pytest.approx(20.0)
+    assert bandwidth == pytest.approx(10 ** 7.3, rel=1e-9)
 
 
 def test_gain_and_bandwidth_fail_when_undecided():
-    tones = [5e6, 20e6, 40e6]
-    time, pad, load = one_pole_multitone(1e9, 10.0, tones, 3e-6)
-    ratios = measure.tone_ratios(time, pad, load, tones, 1e-6, 3e-6)
+    frequency, ratio = one_pole(1e9, 10.0, stop=100e6)
     with pytest.raises(MeasureError, match="within 3 dB"):
-        measure.gain_and_bandwidth(tones, ratios)
-    with pytest.raises(MeasureError, match="no tone"):
-        measure.gain_and_bandwidth(tones[1:], ratios[1:])
-    with pytest.raises(MeasureError, match="whole periods"):
-        measure.tone_ratios(time, pad, load, [5e6, 7.3e6], 1e-6, 2.95e-6)
-    with pytest.raises(MeasureError, match="missing"):
-        measure.tone_ratios(time, pad * 0 + 0.8, load, tones, 1e-6, 3e-6)
+        measure.gain_and_bandwidth(frequency, ratio)
+    with pytest.raises(MeasureError, match="no point"):
+        measure.gain_and_bandwidth(frequency[1:], ratio[1:])
 
 
 # Distortion
@@ -197,11 +193,30 @@ def test_phase_margin_of_sweep_above_dominant_pole():
     assert margin == pytest.approx(90 - np.degrees(np.arctan(0.0995)), abs=0.1)
 
 
+def test_phase_margin_of_sweep_above_a_nested_loop():
+    # Two integrators and a zero at 3.3 MHz: T lags by 163 deg at the
+    # sweep's start and crosses over at 30 MHz with 82 deg.
+    zero, pole, crossover = 3.3e6, 1e9, 30e6
+    corner = crossover * ((1 + (crossover / pole) ** 2) / (1 + (crossover / zero) ** 2)) ** 0.25
+    frequency = np.logspace(6, np.log10(3e9), 140)
+    ratio = (1 + 1j * frequency / zero) / (1j * frequency / corner) ** 2 / (1 + 1j * frequency / pole)
+    start = np.degrees(np.angle(ratio[0]))
+    (found, margin), = measure.phase_margins(frequency, ratio)
+    expected = np.degrees(np.arctan(crossover / zero) - np.arctan(crossover / pole))
+    print(f"start {start:.1f} deg, crossover {found / 1e6:.3f} MHz, margin {margin:.2f} deg, "
+          f"expected {expected:.2f}")
+    assert start == pytest.approx(-163.2, abs=0.1)
+    assert found == pytest.approx(crossover, rel=5e-3)
+    assert margin == pytest.approx(expected, abs=0.1)
+
+
 @pytest.mark.parametrize("ratio, message", [
     (lambda f: 0.5 / (1 + 1j * f / 100), "lowest"),
     (lambda f: 1e4 / (1 + 1j * f / 1e6), "highest"),
     (lambda f: -1e3 / (1 + 1j * f / 100), "negative feedback"),
-    (lambda f: 1e3 * np.exp(-1j * np.radians(150)) / (1 + 1j * f / 100), "negative feedback"),
+    (lambda f: -1e3 * np.exp(1j * np.radians(5)) / (1 + 1j * f / 1e3), "negative feedback"),
+    (lambda f: -1e3 * np.exp(-1j * np.radians(60)) / (1 + 1j * f / 1e3), "negative feedback"),
+    (lambda f: 1e3 * np.exp(-1j * np.radians(175)) / (1 + 1j * f / 1e3), "negative feedback"),
 ])
 def test_phase_margin_fails_when_undecided(ratio, message):
     frequency = np.logspace(0, 6, 61)

@@ -232,14 +232,8 @@ def test_loop_probe_deck_gives_the_known_margin(tmp_path):
     assert crossover == pytest.approx(expected_crossover, rel=0.01)
 
 
-def write_loop(path, margin):
-    """Write a probe file for T = 1000 / (1 + s / 1 kHz) with extra delay for margin."""
-    frequency = np.logspace(2, 9, 281)
-    crossover = 1e3 * np.sqrt(1e6 - 1)
-    lag = np.radians(90 - np.degrees(np.arctan(1e3)) - margin + 90) / crossover
-    ratio = 1e3 / (1 + 1j * frequency / 1e3) * np.exp(-1j * lag * frequency)
-
-    # Build the probe quantities of a loaded transconductor with this T
+def write_probe(path, frequency, ratio):
+    """Write the probe quantities of a loaded transconductor whose return ratio is ratio."""
     gy, gx = 1e-3, 3e-3
     total = gy + ratio * (gx + gy) + gx
     quantities = [gy / total, -gy * gx / total, 1 / total, (gy + ratio * (gx + gy)) / total]
@@ -250,33 +244,110 @@ def write_loop(path, margin):
     write_wrdata(path, names, columns)
 
 
+def write_loop(path, margin):
+    """Write a probe file for T = 1000 / (1 + s / 1 kHz) with extra delay for margin."""
+    frequency = np.logspace(2, 9, 281)
+    crossover = 1e3 * np.sqrt(1e6 - 1)
+    lag = np.radians(90 - np.degrees(np.arctan(1e3)) - margin + 90) / crossover
+    write_probe(path, frequency, 1e3 / (1 + 1j * frequency / 1e3) * np.exp(-1j * lag * frequency))
+
+
+# |T| in dB and the phase of T at these decades give three unity crossings, at
+# 10^7.2 and 10^8.25 Hz falling and at 10^7.75 Hz rising, none on a kink.
+CROSSING_DECADES = (7.2, 7.75, 8.25)
+KINK_DECADES = (6.0, 7.5, 8.0, 8.5, 9.5)
+KINK_LEVELS_DB = (40.0, -10.0, 10.0, -10.0, -40.0)
+KINK_PHASES = {
+    "lower first": (-100.0, -150.0, -40.0, -200.0, -250.0),
+    "lower last": (-100.0, -125.0, -65.0, -215.0, -260.0),
+}
+
+
+def write_three_crossings(path, order):
+    """Write a probe file whose falling crossings have margins 40 and 60 deg in order."""
+    decade = 6.0025 + np.arange(350) / 100
+    level = np.interp(decade, KINK_DECADES, KINK_LEVELS_DB)
+    phase = np.interp(decade, KINK_DECADES, KINK_PHASES[order])
+    write_probe(path, 10**decade, 10 ** (level / 20) * np.exp(1j * np.radians(phase)))
+
+
+def write_loop_cases(folder, margin=70.0):
+    """Write every case of the loop bench with one crossing at margin."""
+    for cases in post.LOOP_CASES.values():
+        for case in cases:
+            write_loop(folder / f"loop_{case}.dat", margin)
+    write_loop(folder / "loop_bias.dat", margin)
+
+
+@pytest.mark.parametrize("order, margins", [("lower first", (40.0, 85.0, 60.0)),
+                                            ("lower last", (60.0, 85.0, 40.0))])
+def test_loop_case_takes_the_worst_crossing(tmp_path, order, margins):
+    path = tmp_path / "loop_r50_tx05.dat"
+    write_three_crossings(path, order)
+    worst, crossover, _, _, crossings = post.loop_case(path)
+    print(f"{order}: crossings {[(round(f / 1e6, 2), round(m, 2)) for f, m in crossings]}")
+    assert [f for f, _ in crossings] == pytest.approx([10**d for d in CROSSING_DECADES],
+                                                      rel=1e-6)
+    assert [m for _, m in crossings] == pytest.approx(margins, abs=1e-6)
+    assert worst == pytest.approx(40.0, abs=1e-6)
+    assert crossover == pytest.approx(10**8.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["lower first", "lower last"])
+def test_loop_bench_takes_the_worst_crossing_of_a_case(tmp_path, monkeypatch, capsys, order):
+    write_loop_cases(tmp_path)
+    write_three_crossings(tmp_path / "loop_r50_tx05.dat", order)
+    write_three_crossings(tmp_path / "loop_r200_open.dat", order)
+    code, figures, _, _ = run("loop", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["pm_r50_deg"] == pytest.approx(40.0, abs=1e-4)
+    assert figures["pm_r50_tx05_deg"] == pytest.approx(40.0, abs=1e-4)
+    assert figures["pm_r50_tx10_deg"] == pytest.approx(70.0, abs=0.2)
+    assert figures["pm_r200_deg"] == pytest.approx(40.0, abs=1e-4)
+    assert figures["fc_r200_open_mhz"] == pytest.approx(10**8.25 / 1e6, rel=1e-6)
+
+
 @pytest.mark.parametrize("margins", [(60.0, 45.0), (45.0, 60.0)])
 def test_loop_bench_takes_the_worst_case(tmp_path, monkeypatch, capsys, margins):
-    run_loop_probe(tmp_path)
-    write_loop(tmp_path / "loop_r50_a.dat", margins[0])
-    write_loop(tmp_path / "loop_r50_b.dat", margins[1])
-    write_loop(tmp_path / "loop_r200_x.dat", 70.0)
+    write_loop_cases(tmp_path)
+    run_loop_probe(tmp_path).rename(tmp_path / "loop_r50_ref.dat")
+    write_loop(tmp_path / "loop_r50_open.dat", margins[0])
+    write_loop(tmp_path / "loop_r50_tx15.dat", margins[1])
+    write_loop(tmp_path / "loop_r200_ref.dat", 55.0)
+    write_loop(tmp_path / "loop_r200_tx.dat", 65.0)
     write_loop(tmp_path / "loop_bias.dat", 50.0)
     code, figures, out, _ = run("loop", tmp_path, monkeypatch, capsys)
     assert code == 0
     _, expected_margin = two_pole_answer()
     assert figures["pm_r50_deg"] == pytest.approx(min(expected_margin, *margins), abs=0.2)
-    assert figures["pm_r200_deg"] == pytest.approx(70.0, abs=0.2)
+    assert figures["pm_r50_ref_deg"] == pytest.approx(expected_margin, abs=1.0)
+    assert figures["pm_r200_deg"] == pytest.approx(55.0, abs=0.2)
     assert figures["pm_bias_deg"] == pytest.approx(50.0, abs=0.2)
-    assert figures["fc_r50_a_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["fc_r50_open_mhz"] == pytest.approx(1.0, rel=1e-3)
     assert figures["fc_bias_khz"] == pytest.approx(1e3, rel=1e-3)
-    assert figures["t40_r50_test_db"] == pytest.approx(-30.170, abs=0.05)
-    assert figures["t40_r200_x_db"] == pytest.approx(20 * np.log10(1e3 / np.hypot(1, 4e4)),
-                                                     abs=0.01)
+    assert figures["t40_r50_ref_db"] == pytest.approx(-30.170, abs=0.05)
+    assert figures["t40_r200_tx_db"] == pytest.approx(20 * np.log10(1e3 / np.hypot(1, 4e4)),
+                                                      abs=0.01)
     assert "t40_bias_db" not in figures
 
 
-def test_loop_bench_needs_every_group(tmp_path, monkeypatch, capsys):
-    write_loop(tmp_path / "loop_r50_a.dat", 60.0)
-    write_loop(tmp_path / "loop_bias.dat", 60.0)
-    code, _, _, err = run("loop", tmp_path, monkeypatch, capsys)
-    assert code == 1
-    assert "loop_r200_*.dat" in err
+@pytest.mark.parametrize("case", [case for cases in post.LOOP_CASES.values() for case in cases]
+                         + ["bias"])
+def test_loop_bench_fails_on_a_missing_case(tmp_path, monkeypatch, capsys, case):
+    write_loop_cases(tmp_path)
+    write_loop(tmp_path / "loop_r50_open.dat", 30.0)
+    (tmp_path / f"loop_{case}.dat").unlink()
+    code, figures, _, err = run("loop", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert f"loop_{case}.dat missing" in err
+
+
+def test_loop_bench_reads_only_its_own_cases(tmp_path, monkeypatch, capsys):
+    write_loop_cases(tmp_path)
+    write_loop(tmp_path / "loop_r50_extra.dat", 30.0)
+    code, figures, _, _ = run("loop", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["pm_r50_deg"] == pytest.approx(70.0, abs=0.2)
 
 
 def test_loop_bench_refuses_real_columns(tmp_path, monkeypatch, capsys):
@@ -442,21 +513,42 @@ def test_main_bench(tmp_path, monkeypatch, capsys):
 # Gain
 
 
-def test_gain_command_prints_both_ranges_and_fails_without_a_file(tmp_path, monkeypatch, capsys):
-    tones = post.GAIN_TONES
-    time = np.linspace(0, 3e-6, 120001)
-    pad = 0.8 + sum(1e-3 * np.cos(2 * np.pi * tone * time + k) for k, tone in enumerate(tones))
-    for case, pole in (("r50", 50e6), ("r200", 80e6)):
-        load = 2.2 + sum(
-            1e-2 * abs(1 / (1 + 1j * tone / pole))
-            * np.cos(2 * np.pi * tone * time + k + np.angle(1 / (1 + 1j * tone / pole)))
-            for k, tone in enumerate(tones))
-        write_wrdata(tmp_path / f"gain_{case}.dat", ["time", "vpad", "vload"], [time, pad, load])
+def write_gain(folder, case, pole, gain=10.0):
+    """Write gain_CASE.dat for a one-pole load over a pad at 0.3 V with a phase."""
+    frequency = 5e6 * 10 ** (np.arange(93) / 40)
+    vpad = 0.3 * np.exp(0.4j) / (1 + 1j * frequency / 2e9)
+    vload = vpad * gain / (1 + 1j * frequency / pole)
+    write_wrdata(folder / f"gain_{case}.dat", ["frequency", "vpad", "vpad", "vload", "vload"],
+                 [frequency, vpad.real, vpad.imag, vload.real, vload.imag])
+
+
+def test_gain_bench(tmp_path, monkeypatch, capsys):
+    write_gain(tmp_path, "r50", 50e6)
+    write_gain(tmp_path, "r200", 80e6, gain=9.0)
     code, figures, _, _ = run("gain", tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert figures["gain_r50_db"] == pytest.approx(20 - 10 * np.log10(1.01), abs=0.05)
-    assert figures["bw_r50_mhz"] == pytest.approx(50.5, rel=0.03)
-    assert figures["bw_r200_mhz"] == pytest.approx(80.5, rel=0.03)
-    (tmp_path / "gain_r200.dat").unlink()
+    assert figures["gain_r50_db"] == pytest.approx(20 - 10 * np.log10(1.01), abs=1e-4)
+    assert figures["gain_r200_db"] == pytest.approx(20 * np.log10(9) - 10 * np.log10(1 + (5 / 80) ** 2),
+                                                    abs=1e-4)
+    assert figures["bw_r50_mhz"] == pytest.approx(50 * np.sqrt(10**0.3 * 1.01 - 1), rel=1e-3)
+    assert figures["bw_r200_mhz"] == pytest.approx(
+        80 * np.sqrt(10**0.3 * (1 + (5 / 80) ** 2) - 1), rel=1e-3)
+
+
+def test_gain_bench_fails_without_a_file(tmp_path, monkeypatch, capsys):
+    write_gain(tmp_path, "r50", 50e6)
     code, figures, _, err = run("gain", tmp_path, monkeypatch, capsys)
-    assert code == 1 and not figures and "gain_r200.dat" in err
+    assert code == 1 and not figures
+    assert "gain_r200.dat is missing" in err
+
+
+def test_gain_bench_refuses_swapped_columns(tmp_path, monkeypatch, capsys):
+    write_gain(tmp_path, "r50", 50e6)
+    write_gain(tmp_path, "r200", 80e6)
+    path = tmp_path / "gain_r200.dat"
+    header, rest = path.read_text().split("\n", 1)
+    path.write_text(header.replace("vpad", "vtmp").replace("vload", "vpad").replace("vtmp", "vload")
+                    + "\n" + rest)
+    code, figures, _, err = run("gain", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "not complex vpad and vload" in err

@@ -1,13 +1,25 @@
 # AC gain bench lost a third of its mismatch samples
 
-With mismatch, Newton failed on the operating point in 26 of 63 gain runs,
-and the transient fallback stopped on "timestep too small". The gain rows
-were then not measured.
+With the first seeds, Newton failed on the operating point in 26 of 63 gain
+runs, and the transient fallback stopped on "timestep too small". The gain
+rows were then not measured. For a while the gain bench was a multitone
+transient from the supply ramp instead, which took about 80% of the CI time.
 
-Fix: the gain bench is a transient from the supply ramp, like the other
-transient benches. Eight tones (5 to 100 MHz, 1 mV each at the source) fade
-in at 14 us and are read by single-bin DFTs over the 2 us from 26 us. The
-ratio of the load to the pad at each tone gives the gain at 5 MHz and the
--3 dB frequency, interpolated in log frequency. At typical it agrees with
-the AC sweep within 0.01 dB and 0.7 MHz. The 200 ohm case couples its
-source through 1 nF, because X charges the capacitor through R2 (4.55 kohm).
+Fix: with the full seeds of `benches/nodeset.inc` (see the note on the
+operating point), the gain bench is an AC sweep again. Every one of the 20
+mismatch samples at each of the three corners, and the three corners
+themselves, converged by Newton with a live operating point, checked with:
+
+```
+signoff sim signoff/kotar.toml gain --corner tt,slow_cold,fast_hot --samples 20 -j 3
+```
+
+Each range is swept from 5 MHz to 1 GHz, 40 points a decade, with the
+reference resistor AC coupled through 10 nF. The post takes the load over
+the pad at 5 MHz and interpolates the -3 dB frequency above it in log
+frequency. One corner takes about 1.5 s, and the 63 runs take about 25 s
+on three cores.
+
+If a sample ever prints "operating point is not alive", rerun
+`make nodeset` first. A sample whose operating point still fails must not
+be dropped, because the row then fails as it should.
