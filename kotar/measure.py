@@ -358,6 +358,8 @@ def echo(time, pad, load, frequency, threshold=0.1, per_period=200):
     start, stop = centres[loud[0]], centres[loud[-1]]
     if stop - start < period:
         raise MeasureError("burst is shorter than one period")
+    if loud[-1] == len(centres) - 1 or centres[loud[-1] + 1] > time[-1] - period:
+        raise MeasureError("the burst on the pad has not ended a period before the record's end")
     quiet = start - period
     if quiet - time[0] < period:
         raise MeasureError("no quiet part before the burst")
@@ -405,3 +407,113 @@ def echo(time, pad, load, frequency, threshold=0.1, per_period=200):
         "start": float(start),
         "stop": float(stop),
     }
+
+
+# Overload
+
+
+def tone_bin(time, values, frequency, start, stop, step=1e-9):
+    """Return the complex amplitude of one tone over [start, stop] by a single-bin DFT.
+
+    The window must hold whole periods of the tone.
+    """
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(
+            f"window {start:.6g} to {stop:.6g} s is outside the record "
+            f"{time[0]:.6g} to {time[-1]:.6g} s"
+        )
+    count = max(int(round((stop - start) / step)), 1)
+    grid, samples = uniform(time, values, start, (stop - start) / count, count)
+    return complex(2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid)))
+
+
+def sliding_windows(time, values, frequency, start, window, stride, per_stride=50):
+    """Return the ends, means and tone bins of windows from start, stride apart.
+
+    Only windows that end inside the record are returned.
+    """
+    step = stride / per_stride
+    per_window = int(round(window / step))
+    count = int(np.floor((time[-1] - start) / step * (1 + 1e-12))) + 1
+    if start < time[0] or count <= per_window:
+        raise MeasureError(f"no {window * 1e6:.3g} us window fits after {start * 1e6:.6g} us")
+    grid, x = uniform(time, values, start, step, count)
+
+    # Sum each window from running totals
+    totals = np.concatenate(([0], np.cumsum(x)))
+    rotated = np.concatenate(([0], np.cumsum(x * np.exp(-2j * np.pi * frequency * grid))))
+    first = np.arange(0, count - per_window, per_stride)
+    means = (totals[first + per_window] - totals[first]) / per_window
+    bins = 2 * (rotated[first + per_window] - rotated[first]) / per_window
+    return grid[first] + per_window * step, means, bins
+
+
+def settled_from(inside):
+    """Return the index from which every entry is true, or None if the last is false."""
+    outside = np.flatnonzero(~np.asarray(inside))
+    if outside.size == 0:
+        return 0
+    if outside[-1] == len(inside) - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
+def overload_recovery(time, pad, load, pilot, rise, fall, idle=6e-6, window=1e-6,
+                      stride=50e-9, level_band=0.01, gain_band_db=0.1):
+    """Return the recovery of the load level and pilot gain after an overload burst.
+
+    The idle level and pilot gain are taken over the idle seconds before
+    rise. From fall on, windows of window seconds are stepped by stride,
+    and the load has recovered at the end of the first window from which
+    every later window holds its mean within level_band of the idle level
+    (relative to its magnitude) and its pilot gain within gain_band_db of
+    the idle gain. Returns a dict with level and gain (the idle values),
+    level_recovery, gain_recovery and recovery (s after fall).
+    """
+    level = mean_over(time, load, rise - idle, rise)
+    bins = {}
+    for name, values in (("pad", pad), ("load", load)):
+        bins[name] = tone_bin(time, values, pilot, rise - idle, rise)
+        largest = np.max(np.abs(clip(time, values, rise - idle, rise)[1]))
+        if abs(bins[name]) <= 1e-6 * largest:
+            raise MeasureError(f"no pilot on the {name} before the burst")
+    pad_idle = bins["pad"]
+    gain = bins["load"] / pad_idle
+
+    # Compare every window after the burst with the idle values
+    ends, means, load_bins = sliding_windows(time, load, pilot, fall, window, stride)
+    _, _, pad_bins = sliding_windows(time, pad, pilot, fall, window, stride)
+    if np.any(np.abs(pad_bins) <= 1e-3 * abs(pad_idle)):
+        raise MeasureError("the pilot is missing from the pad after the burst")
+    deviation_db = 20 * np.log10(np.abs(load_bins / pad_bins) / abs(gain))
+    result = {"level": level, "gain": gain}
+    for name, inside in (("level", np.abs(means - level) <= level_band * abs(level)),
+                         ("gain", np.abs(deviation_db) <= gain_band_db)):
+        first = settled_from(inside)
+        if first is None:
+            raise MeasureError(
+                f"the load {name} has not recovered by {ends[-1] * 1e6:.4g} us, "
+                f"the end of the last window"
+            )
+        result[f"{name}_recovery"] = float(ends[first] - fall)
+    result["recovery"] = max(result["level_recovery"], result["gain_recovery"])
+    return result
+
+
+def tone_fit_residual(time, values, frequency, start, stop, step=0.25e-9):
+    """Return the peak-to-peak of values less a fitted constant and tone over [start, stop].
+
+    The fit is made on a uniform grid, so that the dense stretches of the
+    record do not weigh more, and the residual is taken on the record's
+    own samples.
+    """
+    samples_time, samples = clip(time, values, start, stop)
+    count = int(round((stop - start) / step))
+    grid, uniform_values = uniform(time, values, start, (stop - start) / count, count + 1)
+
+    def basis(t):
+        phase = 2 * np.pi * frequency * (t - start)
+        return np.column_stack((np.ones_like(t), np.cos(phase), np.sin(phase)))
+
+    coefficients, *_ = np.linalg.lstsq(basis(grid), uniform_values, rcond=None)
+    return float(np.ptp(samples - basis(samples_time) @ coefficients))

@@ -20,13 +20,15 @@ STEPS_PER_PERIOD = 50
 USAGE = "usage: python3 -m kotar.post BENCH, with SIGNOFF_DIR set to the run folder"
 
 
-def read_wrdata(path, scale, columns=None, rows=2):
+def read_wrdata(path, scale, columns=None, rows=2, names=None):
     """Return the vector names and the data of an ngspice wrdata file.
 
     The file must be written after set wr_vecnames and set wr_singlescale:
     a header line of vector names, then one row per point with the scale
     first. A complex vector takes two columns, real then imaginary, both
     under its name. Lines starting with # before the header are skipped.
+    When names is given, the vectors after the scale must be exactly
+    those, in that order.
     """
     path = Path(path)
     if not path.is_file():
@@ -39,18 +41,23 @@ def read_wrdata(path, scale, columns=None, rows=2):
         raise MeasureError(f"{path.name} is empty")
 
     # Check the header
-    names = lines[0]
-    if names[0] != scale:
-        raise MeasureError(f"{path.name} starts with '{names[0]}', not a '{scale}' header")
-    if columns is not None and len(names) != columns:
-        raise MeasureError(f"{path.name} has {len(names)} columns, {columns} expected")
+    header = lines[0]
+    if header[0] != scale:
+        raise MeasureError(f"{path.name} starts with '{header[0]}', not a '{scale}' header")
+    if columns is not None and len(header) != columns:
+        raise MeasureError(f"{path.name} has {len(header)} columns, {columns} expected")
+    if names is not None and header[1:] != list(names):
+        raise MeasureError(
+            f"{path.name} has the columns '{' '.join(header[1:])}', "
+            f"'{' '.join(names)}' expected"
+        )
 
     # Parse the rows
-    data = np.empty((len(lines) - 1, len(names)))
+    data = np.empty((len(lines) - 1, len(header)))
     for number, fields in enumerate(lines[1:]):
-        if len(fields) != len(names):
+        if len(fields) != len(header):
             raise MeasureError(
-                f"{path.name} line {number + 2} has {len(fields)} fields, {len(names)} expected"
+                f"{path.name} line {number + 2} has {len(fields)} fields, {len(header)} expected"
             )
         try:
             data[number] = [float(field) for field in fields]
@@ -64,7 +71,7 @@ def read_wrdata(path, scale, columns=None, rows=2):
     if np.any(np.diff(data[:, 0]) <= 0):
         bad = np.flatnonzero(np.diff(data[:, 0]) <= 0)[0]
         raise MeasureError(f"{path.name} {scale} does not increase at line {bad + 3}")
-    return names, data
+    return header, data
 
 
 @contextlib.contextmanager
@@ -88,29 +95,64 @@ def check_steps(path, time, start, stop, allowed=PERIOD / STEPS_PER_PERIOD):
         )
 
 
+# Allow for the last time point landing just short of the planned stop
+END_SLACK = 1e-9
+
+
+def check_end(path, time, planned):
+    """Fail if the record stops before its planned end."""
+    if time[-1] < planned - END_SLACK:
+        raise MeasureError(
+            f"{path.name} ends at {time[-1] * 1e6:.6g} us, before its planned end "
+            f"at {planned * 1e6:.6g} us"
+        )
+
+
 # Benches
 
 
+THD_COLUMNS = ("vload", "vd", "im4", "vsdmf", "vsdm4",
+               "vceq3a1", "vceq3a2", "vceq3a3", "vceq3a4")
+THD_SWING = 0.5
+THD_SWING_TOLERANCE = 0.05
+
+
 def thd(folder):
-    """Distortion, drain swing and least M4 current at 5 MHz."""
+    """Distortion at 500 mVpp, with the swing and headroom of the fold and output."""
     figures, notes = [], []
     for case in ("r50", "r200"):
         path = folder / f"thd_{case}.dat"
-        _, data = read_wrdata(path, "time", 4, rows=10)
-        time, vload, vd, im4 = data.T
+        _, data = read_wrdata(path, "time", rows=10, names=THD_COLUMNS)
+        time = data[:, 0]
         with reading(path):
-            amplitudes = measure.harmonics(time, vload, TONE)
+            amplitudes = measure.harmonics(time, data[:, 1], TONE)
             start = time[-1] - 10 * PERIOD
             check_steps(path, time, start, time[-1])
-            _, vd_window = measure.clip(time, vd, start, time[-1])
-            _, im4_window = measure.clip(time, im4, start, time[-1])
+            window = {name: measure.clip(time, column, start, time[-1])[1]
+                      for name, column in zip(THD_COLUMNS, data[:, 1:].T)}
+
+            # Check the load swing
+            swing = np.ptp(window["vload"])
+            if abs(swing / THD_SWING - 1) > THD_SWING_TOLERANCE:
+                raise MeasureError(
+                    f"the load swings {swing * 1e3:.4g} mVpp over the last 10 periods, "
+                    f"{THD_SWING * (1 - THD_SWING_TOLERANCE) * 1e3:.0f} to "
+                    f"{THD_SWING * (1 + THD_SWING_TOLERANCE) * 1e3:.0f} mVpp needed"
+                )
+
+            units = [f"vceq3a{k}" for k in range(1, 5)]
+            lowest = min(units, key=lambda name: np.min(window[name]))
             figures += [
                 (f"thd_{case}_dbc", measure.thd_dbc(amplitudes)),
-                (f"d_swing_{case}_vpp", np.ptp(vd_window)),
-                (f"m4_min_{case}_ma", np.min(im4_window) * 1e3),
+                (f"d_swing_{case}_vpp", np.ptp(window["vd"])),
+                (f"m4_min_{case}_ma", np.min(window["im4"]) * 1e3),
+                (f"mf_vsd_min_{case}_v", np.min(window["vsdmf"])),
+                (f"m4_vsd_min_{case}_v", np.min(window["vsdm4"])),
+                (f"q3a_vce_min_{case}_v", np.min(window[lowest])),
             ]
-        notes.append(f"{path.name}: fundamental {amplitudes[0] * 1e3:.4g} mV over "
-                     f"{start * 1e9:.1f} to {time[-1] * 1e9:.1f} ns")
+        notes.append(f"{path.name}: fundamental {amplitudes[0] * 1e3:.4g} mV, load "
+                     f"{swing * 1e3:.4g} mVpp over {start * 1e9:.1f} to {time[-1] * 1e9:.1f} ns, "
+                     f"least Vce on q3a{lowest[-1]}")
     return figures, notes
 
 
@@ -119,7 +161,7 @@ def noise(folder):
     figures, notes = [], []
     for case, resistance in (("r50", 50.0), ("r200", 200.0)):
         path = folder / f"noise_{case}.dat"
-        _, data = read_wrdata(path, "frequency", 2, rows=1)
+        _, data = read_wrdata(path, "frequency", rows=1, names=["inoise_spectrum"])
         nearest = int(np.argmin(np.abs(data[:, 0] - TONE)))
         frequency, inoise = data[nearest]
         if abs(frequency / TONE - 1) > 1e-3:
@@ -188,7 +230,7 @@ def startup(folder):
     ramp_settle, pd_settles, pd_currents = None, [], []
     for name in ("startup.dat", "startup_pdramp.dat"):
         path = folder / name
-        _, data = read_wrdata(path, "time", 5, rows=10)
+        _, data = read_wrdata(path, "time", rows=10, names=["idd", "vout", "vddx", "pdx"])
         time, idd, vout, vddx, pdx = data.T
         with reading(path):
             # Find the ramp end and the PD edges
@@ -241,40 +283,129 @@ def startup(folder):
     return figures, notes
 
 
-def vce(folder):
-    """Largest collector-emitter voltage of any npn."""
-    path = folder / "vce.dat"
+VCE_END = 86e-6
+MOS_KINDS = ("vds", "vgs", "vgd")
+DEVICE = r"[A-Za-z0-9_.]+"
+
+# Keep the two files of one run to the same time range
+SAME_TIME = 1e-12
+
+
+def vce_stress(path):
+    """Return the time, npn names, Vce columns and tone column of vce.dat."""
     names, data = read_wrdata(path, "time", rows=2)
-    devices = names[1:]
+    if names[-1] != "tone":
+        raise MeasureError(f"{path.name} ends with the column '{names[-1]}', not 'tone'")
+    devices = names[1:-1]
     if not devices:
         raise MeasureError(f"{path.name} has no vce column")
     for device in devices:
-        if not device.startswith("vce_") or len(device) == 4:
+        if not re.fullmatch("vce_" + DEVICE, device):
             raise MeasureError(f"{path.name} column '{device}' is not named vce_DEVICE")
     if len(set(devices)) != len(devices):
         raise MeasureError(f"{path.name} names a device twice")
-    row, column = np.unravel_index(np.argmax(data[:, 1:]), data[:, 1:].shape)
-    largest = data[row, column + 1]
-    note = f"{path.name}: largest on {devices[column][4:]} at {data[row, 0] * 1e6:.4g} us"
-    return [("vce_max_v", largest)], [note]
+    check_end(path, data[:, 0], VCE_END)
+    return data[:, 0], [device[4:] for device in devices], data[:, 1:-1], data[:, -1]
+
+
+def mos_stress(path):
+    """Return the time and, per kind, each device's column of mos.dat."""
+    names, data = read_wrdata(path, "time", rows=2)
+    columns = {kind: {} for kind in MOS_KINDS}
+    for column, name in enumerate(names[1:], start=1):
+        match = re.fullmatch(f"({'|'.join(MOS_KINDS)})_({DEVICE})", name)
+        if not match:
+            raise MeasureError(
+                f"{path.name} column '{name}' is not named vds_DEVICE, vgs_DEVICE or vgd_DEVICE"
+            )
+        kind, device = match.groups()
+        if device in columns[kind]:
+            raise MeasureError(f"{path.name} names {kind}_{device} twice")
+        columns[kind][device] = data[:, column]
+    devices = sorted(set().union(*columns.values()))
+    if not devices:
+        raise MeasureError(f"{path.name} has no device column")
+    for device in devices:
+        for kind in MOS_KINDS:
+            if device not in columns[kind]:
+                raise MeasureError(f"{path.name} has no {kind}_{device} column")
+    check_end(path, data[:, 0], VCE_END)
+    return data[:, 0], columns
+
+
+def vce(folder):
+    """Collector-emitter voltage of every npn and the LV MOS voltages."""
+    path = folder / "vce.dat"
+    time, devices, vces, tone = vce_stress(path)
+    mos_path = folder / "mos.dat"
+    mos_time, mos = mos_stress(mos_path)
+    if abs(mos_time[0] - time[0]) > SAME_TIME or abs(mos_time[-1] - time[-1]) > SAME_TIME:
+        raise MeasureError(
+            f"{mos_path.name} runs from {mos_time[0] * 1e6:.6g} to {mos_time[-1] * 1e6:.6g} us "
+            f"and {path.name} from {time[0] * 1e6:.6g} to {time[-1] * 1e6:.6g} us"
+        )
+
+    # Find the two tone windows
+    _, rising = measure.crossings(time, tone, 0.5)
+    if list(rising) != [True, False, True, False]:
+        raise MeasureError(
+            f"{path.name} tone column has {len(rising)} edges, not exactly two tone windows"
+        )
+    playing = tone >= 0.5
+
+    # Take the largest Vce over the record and the least during the tones
+    row, column = np.unravel_index(np.argmax(vces), vces.shape)
+    figures = [("vce_max_v", vces[row, column])]
+    notes = [f"{path.name}: largest on {devices[column]} at {time[row] * 1e6:.4g} us"]
+    during = vces[playing]
+    row, column = np.unravel_index(np.argmin(during), during.shape)
+    figures.append(("vce_min_tone_v", during[row, column]))
+    notes.append(f"{path.name}: least during a tone on {devices[column]} at "
+                 f"{time[playing][row] * 1e6:.4g} us")
+
+    # Take the largest magnitude of each MOS voltage
+    for kind in MOS_KINDS:
+        names = sorted(mos[kind])
+        magnitudes = np.abs(np.column_stack([mos[kind][name] for name in names]))
+        row, column = np.unravel_index(np.argmax(magnitudes), magnitudes.shape)
+        figures.append((f"lv_{kind}_max_v", magnitudes[row, column]))
+        notes.append(f"{mos_path.name}: largest |{kind}| on {names[column]} at "
+                     f"{mos_time[row] * 1e6:.4g} us")
+    return figures, notes
+
+
+SETTLE_END = 66e-6
+SETTLE_RANGE_EDGES = 4
 
 
 def settle(folder):
     """Settling of the 5 MHz amplitude after each RANGE edge."""
     path = folder / "settle.dat"
-    _, data = read_wrdata(path, "time", 3, rows=10)
-    time, vload, rangex = data.T
+    _, data = read_wrdata(path, "time", rows=10, names=["vload", "rangex", "pdx"])
+    time, vload, rangex, pdx = data.T
+    check_end(path, time, SETTLE_END)
     notes, settles = [], []
     with reading(path):
         check_steps(path, time, time[0], time[-1])
-        high = np.max(rangex)
-        if high <= 0:
-            raise MeasureError("rangex never goes high")
-        middles, starts, _ = measure.edges(time, rangex, high)
-        if middles.size == 0:
-            raise MeasureError("no RANGE edge")
+
+        # Find the RANGE and PD edges
+        middles, starts = {}, {}
+        for name, values in (("rangex", rangex), ("pdx", pdx)):
+            high = np.max(values)
+            if high <= 0:
+                raise MeasureError(f"{name} never goes high")
+            middles[name], starts[name], _ = measure.edges(time, values, high)
+        if middles["rangex"].size != SETTLE_RANGE_EDGES:
+            raise MeasureError(
+                f"rangex has {middles['rangex'].size} edges, {SETTLE_RANGE_EDGES} expected"
+            )
+
+        # End each window where the next RANGE or PD edge starts
+        bounds = np.sort(np.concatenate((starts["rangex"], starts["pdx"])))
         centres, amplitude = measure.sliding_tone(time, vload, TONE)
-        for edge, end in zip(middles, np.append(starts[1:], time[-1])):
+        for edge in middles["rangex"]:
+            later = bounds[bounds > edge]
+            end = later[0] if later.size else time[-1]
             settle_time, final = measure.amplitude_settle(centres, amplitude, PERIOD, edge, end)
             settles.append(settle_time)
             notes.append(f"{path.name}: edge at {edge * 1e9:.0f} ns, settles in "
@@ -316,11 +447,17 @@ def gain(folder):
     return figures, notes
 
 
+MAIN_END = 44e-6
+
+
 def main_function(folder):
     """Echo gain, fit residual and peak through the transducer model."""
     figures, notes = [], []
     for case in ("r50", "r200"):
-        path, time, vpad, vload = pad_and_load(folder, "main", case)
+        path = folder / f"main_{case}.dat"
+        _, data = read_wrdata(path, "time", rows=10, names=["vpad", "vload"])
+        time, vpad, vload = data.T
+        check_end(path, time, MAIN_END)
         with reading(path):
             check_steps(path, time, time[0], time[-1])
             result = measure.echo(time, vpad, vload, TONE)
@@ -335,6 +472,57 @@ def main_function(folder):
     return figures, notes
 
 
+OVERLOAD_END = 50e-6
+PILOT = 2e6
+QUIET = 4e-6
+
+
+def overload(folder):
+    """Recovery after a 5 MHz burst far above full scale, and the quiet residual."""
+    figures, notes, recoveries, quiets = [], [], [], []
+    for case in ("r50", "r200"):
+        path = folder / f"overload_{case}.dat"
+        _, data = read_wrdata(path, "time", rows=10, names=["vpad", "vload", "burst"])
+        time, vpad, vload, burst = data.T
+        check_end(path, time, OVERLOAD_END)
+        with reading(path):
+            # Find the burst
+            edges, rising = measure.crossings(time, burst, 0.5)
+            if list(rising) != [True, False]:
+                raise MeasureError(
+                    f"the burst column has {len(edges)} edges, not exactly one burst"
+                )
+            rise, fall = edges
+
+            # Measure the recovery and the residual once the load is quiet
+            result = measure.overload_recovery(time, vpad, vload, PILOT, rise, fall)
+            recovered = fall + result["recovery"]
+            quiet_start = time[-1] - QUIET
+            if quiet_start < recovered:
+                raise MeasureError(
+                    f"the quiet window starts at {quiet_start * 1e6:.4g} us, before the "
+                    f"load recovers at {recovered * 1e6:.4g} us"
+                )
+            quiet = measure.tone_fit_residual(time, vload, PILOT, quiet_start, time[-1])
+
+        recoveries.append(result["recovery"])
+        quiets.append(quiet)
+        figures += [
+            (f"overload_recovery_{case}_us", result["recovery"] * 1e6),
+            (f"overload_quiet_{case}_mvpp", quiet * 1e3),
+        ]
+        notes.append(f"{path.name}: burst {rise * 1e6:.4g} to {fall * 1e6:.4g} us, idle level "
+                     f"{result['level'] * 1e3:.4g} mV and pilot gain "
+                     f"{20 * np.log10(abs(result['gain'])):.2f} dB, level back after "
+                     f"{result['level_recovery'] * 1e6:.4g} us, gain after "
+                     f"{result['gain_recovery'] * 1e6:.4g} us")
+    figures += [
+        ("overload_recovery_us", max(recoveries) * 1e6),
+        ("overload_quiet_mvpp", max(quiets) * 1e3),
+    ]
+    return figures, notes
+
+
 BENCHES = {
     "gain": gain,
     "thd": thd,
@@ -344,6 +532,7 @@ BENCHES = {
     "vce": vce,
     "settle": settle,
     "main": main_function,
+    "overload": overload,
 }
 
 

@@ -100,6 +100,17 @@ def test_thd_uses_the_last_periods():
     assert thd == pytest.approx(-60, abs=0.01)
 
 
+@pytest.mark.parametrize("order", [2, 9])
+def test_thd_of_a_single_harmonic(order):
+    time = ragged_grid(2.4e-6, 0.1e-9, 0.5e-9, seed=order)
+    signal = 0.9 + 0.25 * (np.sin(OMEGA * time) + 0.003 * np.sin(order * OMEGA * time + 0.7))
+    amplitudes = measure.harmonics(time, signal, TONE)
+    thd = measure.thd_dbc(amplitudes)
+    print(f"harmonic {order} alone: thd {thd:.3f} dBc")
+    assert np.argmax(amplitudes[1:]) + 2 == order
+    assert thd == pytest.approx(20 * np.log10(0.003), abs=0.05)
+
+
 def test_thd_fails_on_a_short_record():
     time = ragged_grid(1.5e-6, 0.2e-9, 1e-9)
     with pytest.raises(MeasureError, match="periods"):
@@ -300,8 +311,158 @@ def test_echo_residual_shows_distortion():
     assert result["residual_pct"] > 3
 
 
+def test_echo_residual_of_a_known_tone():
+    time = ragged_grid(8e-6, 0.2e-9, 1e-9, seed=13)
+    grid = np.arange(0, 8e-6, 1e-9)
+    hum = 4e-3
+    vpad = 0.9 + 0.02 * burst(time)
+    vload = 1.25 + 0.2 * burst(time - 5e-9) + hum * np.sin(2 * np.pi * 13e6 * time)
+    result = measure.echo(time, vpad, vload, TONE)
+    expected = 100 * np.sqrt(hum**2 / 2 / (np.mean((0.2 * burst(grid - 5e-9)) ** 2) + hum**2 / 2))
+    print(f"residual {result['residual_pct']:.4f} %, expected {expected:.4f}")
+    assert result["residual_pct"] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("tail, ends", [(1.2, False), (1.6, True)])
+def test_echo_needs_the_burst_to_end_a_period_early(tail, ends):
+    # The envelope of a square-cut burst falls under 10 % 0.4 periods after the cut
+    period = 1 / TONE
+    cut = 4e-6
+    time = ragged_grid(cut + tail * period, 0.2e-9, 1e-9, seed=14)
+    vpad = 0.9 + 0.02 * np.sin(OMEGA * (time - 3e-6)) * ((time > 3e-6) & (time < cut))
+    vload = 1.25 + 10 * (vpad - 0.9)
+    print(f"record ends {tail} periods after the cut")
+    if ends:
+        assert measure.echo(time, vpad, vload, TONE)["gain_db"] == pytest.approx(20, abs=0.05)
+    else:
+        with pytest.raises(MeasureError, match="has not ended"):
+            measure.echo(time, vpad, vload, TONE)
+
+
 def test_echo_fails_without_a_quiet_start():
     time = ragged_grid(8e-6, 0.2e-9, 1e-9)
     vpad = 0.02 * burst(time, start=0.1e-6)
     with pytest.raises(MeasureError, match="quiet"):
         measure.echo(time, vpad, 10 * vpad, TONE)
+
+
+# Overload
+
+
+PILOT = 2e6
+
+
+def test_tone_bin_and_windows_of_a_known_signal():
+    time = ragged_grid(5e-6, 0.5e-9, 2e-9, seed=15)
+    values = 0.3 + 0.02 * np.cos(2 * np.pi * PILOT * time - 0.4) + 0.01 * np.sin(OMEGA * time)
+    amplitude = measure.tone_bin(time, values, PILOT, 1e-6, 2e-6)
+    print(f"bin {amplitude:.5f}")
+    assert amplitude == pytest.approx(0.02 * np.exp(-0.4j), abs=2e-6)
+    ends, means, bins = measure.sliding_windows(time, values, PILOT, 1e-6, 1e-6, 50e-9)
+    assert ends[0] == pytest.approx(2e-6) and ends[-1] == pytest.approx(5e-6)
+    assert len(ends) == 61
+    assert np.max(np.abs(means - 0.3)) < 1e-6
+    assert np.max(np.abs(bins - 0.02 * np.exp(-0.4j))) < 2e-6
+    with pytest.raises(MeasureError, match="outside"):
+        measure.tone_bin(time, values, PILOT, 4.5e-6, 5.5e-6)
+    with pytest.raises(MeasureError, match="no 1 us window"):
+        measure.sliding_windows(time, values, PILOT, 4.5e-6, 1e-6, 50e-9)
+
+
+@pytest.mark.parametrize("inside, expected", [
+    ([True, True, True], 0),
+    ([False, True, False, True, True], 3),
+    ([True, False, False, True], 3),
+    ([True, True, False], None),
+])
+def test_settled_from(inside, expected):
+    assert measure.settled_from(np.array(inside)) == expected
+
+
+def overload_record(level, gain=lambda after: 1.0, seed=16):
+    """Return a record from 20 to 50 us with a burst from 30 to 32 us.
+
+    level and gain give the load's offset and the pilot's relative gain
+    after the burst, as functions of the time since its end.
+    """
+    time = np.union1d(ragged_grid(30e-6, 0.5e-9, 2e-9, seed=seed) + 20e-6, [30e-6, 32e-6])
+    after = np.maximum(time - 32e-6, 0)
+    burst_on = (time > 30e-6) & (time < 32e-6)
+    pilot = 20e-3 * np.sin(2 * np.pi * PILOT * time)
+    pad = 0.84 + pilot + 0.4 * np.sin(OMEGA * time) * burst_on
+    load = 0.5 + 8 * pilot * np.where(time > 32e-6, gain(after), 1) + np.where(
+        time > 32e-6, level(after), 0) + 0.3 * burst_on
+    return time, pad, load
+
+
+def test_overload_recovery_waits_for_a_late_excursion():
+    # In band at once, then a 60 mV step at 2 us that decays with 1 us
+    def level(after):
+        return np.where(after >= 2e-6, 0.06 * np.exp(-np.maximum(after - 2e-6, 0) / 1e-6), 0)
+
+    time, pad, load = overload_record(level)
+    result = measure.overload_recovery(time, pad, load, PILOT, 30e-6, 32e-6)
+    start = 2e-6 + 1e-6 * np.log(0.06 * (1 - np.exp(-1)) / 0.005)
+    expected = np.ceil(start / 50e-9) * 50e-9 + 1e-6
+    print(f"level back after {result['level_recovery'] * 1e6:.3f} us, "
+          f"expected {expected * 1e6:.3f}")
+    assert result["level"] == pytest.approx(0.5, abs=1e-6)
+    assert abs(result["gain"]) == pytest.approx(8, rel=1e-4)
+    assert result["level_recovery"] == pytest.approx(expected, abs=1e-9)
+    assert result["recovery"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_overload_recovery_of_the_gain_alone():
+    time, pad, load = overload_record(lambda after: 0 * after,
+                                      lambda after: 1 + 0.3 * np.exp(-after / 0.5e-6))
+    result = measure.overload_recovery(time, pad, load, PILOT, 30e-6, 32e-6)
+    band = 10 ** (0.1 / 20) - 1
+    start = 0.5e-6 * np.log(0.3 * 0.5 * (1 - np.exp(-2)) / band)
+    expected = np.ceil(start / 50e-9) * 50e-9 + 1e-6
+    print(f"gain back after {result['gain_recovery'] * 1e6:.3f} us, "
+          f"expected {expected * 1e6:.3f}")
+    assert result["level_recovery"] == pytest.approx(1e-6, abs=1e-9)
+    assert result["gain_recovery"] == pytest.approx(expected, abs=51e-9)
+    assert result["recovery"] == result["gain_recovery"]
+
+
+def test_overload_gain_follows_the_pad():
+    # The pad's pilot sags after the burst and the load follows at the same gain
+    time, pad, load = overload_record(lambda after: 0 * after)
+    sag = 1 - np.where(time > 32e-6, 0.3 * np.exp(-np.maximum(time - 32e-6, 0) / 2e-6), 0)
+    pilot = 20e-3 * np.sin(2 * np.pi * PILOT * time)
+    result = measure.overload_recovery(time, pad - pilot * (1 - sag), load - 8 * pilot * (1 - sag),
+                                       PILOT, 30e-6, 32e-6)
+    print(f"gain back after {result['gain_recovery'] * 1e6:.3f} us")
+    assert result["recovery"] == pytest.approx(1e-6, abs=1e-9)
+
+
+def test_overload_recovery_fails_when_undecided():
+    time, pad, load = overload_record(lambda after: 1e3 * after)
+    with pytest.raises(MeasureError, match="level has not recovered"):
+        measure.overload_recovery(time, pad, load, PILOT, 30e-6, 32e-6)
+    time, pad, load = overload_record(lambda after: 0 * after, lambda after: 1 + 0.1 * (after > 0))
+    with pytest.raises(MeasureError, match="gain has not recovered"):
+        measure.overload_recovery(time, pad, load, PILOT, 30e-6, 32e-6)
+    silent = np.full_like(time, 0.84)
+    with pytest.raises(MeasureError, match="no pilot on the pad"):
+        measure.overload_recovery(time, silent, load, PILOT, 30e-6, 32e-6)
+    with pytest.raises(MeasureError, match="no pilot on the load"):
+        measure.overload_recovery(time, pad, np.full_like(time, 0.5), PILOT, 30e-6, 32e-6)
+    cut = np.where(time > 40e-6, silent, pad)
+    with pytest.raises(MeasureError, match="missing from the pad after the burst"):
+        measure.overload_recovery(time, cut, load, PILOT, 30e-6, 32e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.overload_recovery(time, pad, load, PILOT, 25e-6, 32e-6)
+
+
+def test_tone_fit_residual_of_a_known_ripple():
+    time = ragged_grid(4e-6, 0.05e-9, 0.2e-9, seed=17) + 46e-6
+    values = (0.4 + 0.1 * np.cos(2 * np.pi * PILOT * time + 1.0)
+              + 0.6e-3 * np.sin(2 * np.pi * 38e6 * time))
+    residual = measure.tone_fit_residual(time, values, PILOT, 46e-6, time[-1])
+    print(f"residual {residual * 1e3:.4f} mVpp")
+    assert residual == pytest.approx(1.2e-3, rel=2e-3)
+    clean = measure.tone_fit_residual(time, values - 0.6e-3 * np.sin(2 * np.pi * 38e6 * time),
+                                      PILOT, 46e-6, time[-1])
+    assert clean < 1e-6

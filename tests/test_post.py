@@ -21,15 +21,15 @@ OMEGA = 2 * np.pi * TONE
 FIGURE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
 
 
-def ragged_grid(stop, smallest, largest, seed=1, corners=()):
-    """Return a time grid from 0 to stop with random steps, like a transient.
+def ragged_grid(stop, smallest, largest, seed=1, corners=(), start=0.0):
+    """Return a time grid from start to stop with random steps, like a transient.
 
     The grid also holds the corner times given, as ngspice steps onto the
     corners of its sources.
     """
     rng = np.random.default_rng(seed)
-    steps = rng.uniform(smallest, largest, int(2.2 * stop / (smallest + largest)) + 10)
-    time = np.concatenate(([0], np.cumsum(steps)))
+    steps = rng.uniform(smallest, largest, int(2.2 * (stop - start) / (smallest + largest)) + 10)
+    time = start + np.concatenate(([0], np.cumsum(steps)))
     return np.union1d(np.append(time[time < stop], stop), corners)
 
 
@@ -75,6 +75,18 @@ def test_reader_reads_complex_ac_pairs():
     assert np.max(np.abs(vout - expected)) < 1e-6
 
 
+def test_reader_checks_the_names():
+    names, _ = post.read_wrdata(CASES / "sample_tran.dat", "time", names=["v(out)", "v(in)", "i(v1)"])
+    assert names == ["time", "v(out)", "v(in)", "i(v1)"]
+    names, _ = post.read_wrdata(CASES / "sample_ac.dat", "frequency",
+                                names=["v(out)", "v(out)", "i(v1)", "i(v1)"])
+    assert names[1:] == ["v(out)", "v(out)", "i(v1)", "i(v1)"]
+    for wrong in (["v(in)", "v(out)", "i(v1)"], ["v(out)", "v(in)"], ["v(out)", "i(v1)"]):
+        print(f"expecting {wrong} in sample_tran.dat")
+        with pytest.raises(MeasureError, match="columns"):
+            post.read_wrdata(CASES / "sample_tran.dat", "time", names=wrong)
+
+
 def test_reader_reads_a_noise_sample():
     _, data = post.read_wrdata(CASES / "sample_noise.dat", "frequency", 2, rows=1)
     expected = np.sqrt(4 * 1.380649e-23 * 300.15 * 1e3)
@@ -96,6 +108,8 @@ def test_reader_reads_a_noise_sample():
     (" frequency v(a) v(b) i(c)\n" + "".join(f" {k}e-9 1 2 3\n" for k in range(12)), "header"),
     ("".join(f" {k}e-9 1 2 3\n" for k in range(12)), "header"),
     (" time v(a) v(b) i(c)\n" + "".join(f" {k % 7}e-9 1 2 3\n" for k in range(12)), "increase"),
+    (" time v(a) v(b) i(c)\n" + "".join(f" {k - (k > 6)}e-9 1 2 3\n" for k in range(12)),
+     "increase at line 9"),
 ])
 def test_reader_refuses_bad_files(tmp_path, text, message):
     path = tmp_path / "thd_r50.dat"
@@ -117,17 +131,18 @@ def test_command_needs_signoff_dir_and_a_bench(monkeypatch, capsys):
 
 
 def test_command_runs_as_a_module(tmp_path):
-    time = np.linspace(0, 1e-6, 11)
-    write_wrdata(tmp_path / "vce.dat", ["time", "vce_q1"], [time, 1 + time * 1e5])
+    for case in ("r50", "r200"):
+        write_wrdata(tmp_path / f"noise_{case}.dat", ["frequency", "inoise_spectrum"],
+                     [[5e6], [0.0]])
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "kotar.post", "vce"], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, "-m", "kotar.post", "noise"], cwd=ROOT, env=env,
                             capture_output=True, text=True, check=False)
     print(result.stdout.strip())
     assert result.returncode == 0
-    assert "vce_max_v = 1.1" in result.stdout.splitlines()
+    assert "nf_r200_db = 0" in result.stdout.splitlines()
 
     env.pop("SIGNOFF_DIR")
-    result = subprocess.run([sys.executable, "-m", "kotar.post", "vce"], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, "-m", "kotar.post", "noise"], cwd=ROOT, env=env,
                             capture_output=True, text=True, check=False)
     assert result.returncode != 0
 
@@ -135,41 +150,95 @@ def test_command_runs_as_a_module(tmp_path):
 # Distortion
 
 
-def write_thd(folder, case, second, third, stop=2.4e-6, largest=1e-9):
+THD_NAMES = ["time", "vload", "vd", "im4", "vsdmf", "vsdm4",
+             "vceq3a1", "vceq3a2", "vceq3a3", "vceq3a4"]
+
+# Known levels of each case over the last 10 periods, with the least Q3A on
+# a different unit in each case
+THD_LEVELS = {
+    "r50": {"vd": 0.3, "im4": 2.0e-3, "vsdmf": 0.45, "vsdm4": 0.5, "q3a": (0.9, 0.8, 0.85, 0.95)},
+    "r200": {"vd": 0.55, "im4": 1.2e-3, "vsdmf": 0.35, "vsdm4": 0.62, "q3a": (0.75, 0.9, 0.95, 0.7)},
+}
+
+
+def write_thd(folder, case, harmonics=(), swing=0.5, stop=2.4e-6, largest=1e-9, order=None):
+    """Write thd_CASE.dat with a load tone of swing Vpp and (order, level) harmonics.
+
+    Every column dips early, before the last 10 periods, so a figure taken
+    over the whole record would show it.
+    """
+    levels = THD_LEVELS[case]
     time = ragged_grid(stop, 0.2e-9, largest, seed=len(case))
-    vload = 0.9 + 0.25 * (np.sin(OMEGA * time) + second * np.sin(2 * OMEGA * time + 0.5)
-                          + third * np.sin(3 * OMEGA * time - 1.0))
-    vd = 1.4 + 0.3 * np.sin(OMEGA * time + 2.0)
-    im4 = 2e-3 + 0.5e-3 * np.cos(OMEGA * time)
-    write_wrdata(folder / f"thd_{case}.dat", ["time", "vload", "vd", "im4"], [time, vload, vd, im4])
+    phase = OMEGA * time
+    early = np.exp(-(((time - 0.2e-6) / 20e-9) ** 2))
+    columns = {
+        "vload": 0.9 + swing / 2 * (np.sin(phase) + sum(level * np.sin(k * phase + k)
+                                                        for k, level in harmonics)) - early,
+        "vd": 1.4 + levels["vd"] * np.sin(phase + 2.0) - early,
+        "im4": levels["im4"] + 0.5e-3 * np.cos(phase) - 1e-3 * early,
+        "vsdmf": levels["vsdmf"] + 0.1 + 0.1 * np.sin(phase + 1.0) - early,
+        "vsdm4": levels["vsdm4"] + 0.15 + 0.15 * np.sin(phase - 1.0) - early,
+    }
+    for unit, least in enumerate(levels["q3a"], start=1):
+        columns[f"vceq3a{unit}"] = least + 0.2 + 0.2 * np.sin(phase + unit) - early
+    names = order or THD_NAMES
+    write_wrdata(folder / f"thd_{case}.dat", names, [time] + [columns[name] for name in names[1:]])
 
 
 def test_thd_bench(tmp_path, monkeypatch, capsys):
-    write_thd(tmp_path, "r50", 0.01, 0.005)
-    write_thd(tmp_path, "r200", 0.02, 0.0)
-    code, figures, _, _ = run("thd", tmp_path, monkeypatch, capsys)
+    write_thd(tmp_path, "r50", [(2, 0.01), (3, 0.005)])
+    write_thd(tmp_path, "r200", [(9, 0.003)])
+    code, figures, out, _ = run("thd", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["thd_r50_dbc"] == pytest.approx(10 * np.log10(1.25e-4), abs=0.02)
-    assert figures["thd_r200_dbc"] == pytest.approx(20 * np.log10(0.02), abs=0.02)
-    assert figures["d_swing_r50_vpp"] == pytest.approx(0.6, abs=1e-3)
-    assert figures["m4_min_r200_ma"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["thd_r200_dbc"] == pytest.approx(20 * np.log10(0.003), abs=0.1)
+    for case, levels in THD_LEVELS.items():
+        print(f"checking the {case} levels")
+        assert figures[f"d_swing_{case}_vpp"] == pytest.approx(2 * levels["vd"], abs=1e-3)
+        assert figures[f"m4_min_{case}_ma"] == pytest.approx(levels["im4"] * 1e3 - 0.5, abs=1e-3)
+        assert figures[f"mf_vsd_min_{case}_v"] == pytest.approx(levels["vsdmf"], abs=1e-3)
+        assert figures[f"m4_vsd_min_{case}_v"] == pytest.approx(levels["vsdm4"], abs=1e-3)
+        assert figures[f"q3a_vce_min_{case}_v"] == pytest.approx(min(levels["q3a"]), abs=1e-3)
+    assert "least Vce on q3a2" in out and "least Vce on q3a4" in out
 
 
+@pytest.mark.parametrize("case", ["r50", "r200"])
 @pytest.mark.parametrize("stop, largest, message", [
     (1.9e-6, 1e-9, "periods need"),
     (2.4e-6, 8e-9, "time step"),
 ])
-def test_thd_bench_refuses_short_or_coarse_records(tmp_path, monkeypatch, capsys, stop, largest,
-                                                   message):
-    write_thd(tmp_path, "r50", 0.01, 0.005, stop, largest)
-    write_thd(tmp_path, "r200", 0.01, 0.005)
-    code, _, _, err = run("thd", tmp_path, monkeypatch, capsys)
-    assert code == 1
-    assert message in err
+def test_thd_bench_refuses_short_or_coarse_records(tmp_path, monkeypatch, capsys, case, stop,
+                                                   largest, message):
+    write_thd(tmp_path, "r50", [(2, 0.01)])
+    write_thd(tmp_path, "r200", [(2, 0.01)])
+    write_thd(tmp_path, case, [(2, 0.01)], stop=stop, largest=largest)
+    code, figures, _, err = run("thd", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert f"thd_{case}.dat" in err and message in err
+
+
+@pytest.mark.parametrize("case", ["r50", "r200"])
+@pytest.mark.parametrize("swing", [0.1, 0.46, 0.54])
+def test_thd_bench_needs_500_mvpp(tmp_path, monkeypatch, capsys, case, swing):
+    write_thd(tmp_path, "r50", [(2, 0.01)])
+    write_thd(tmp_path, "r200", [(2, 0.01)])
+    write_thd(tmp_path, case, [(2, 0.01)], swing=swing)
+    code, figures, _, err = run("thd", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert f"thd_{case}.dat" in err and "475 to 525 mVpp needed" in err
+
+
+def test_thd_bench_refuses_swapped_columns(tmp_path, monkeypatch, capsys):
+    write_thd(tmp_path, "r50", [(2, 0.01)])
+    swapped = ["time", "vd", "vload"] + THD_NAMES[3:]
+    write_thd(tmp_path, "r200", [(2, 0.01)], order=swapped)
+    code, figures, _, err = run("thd", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "thd_r200.dat has the columns 'vd vload" in err
 
 
 def test_thd_bench_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
-    write_thd(tmp_path, "r50", 0.01, 0.005)
+    write_thd(tmp_path, "r50", [(2, 0.01)])
     code, figures, _, err = run("thd", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
     assert "thd_r200.dat is missing" in err
@@ -189,6 +258,14 @@ def test_noise_bench(tmp_path, monkeypatch, capsys):
     assert code == 0
     assert figures["nf_r50_db"] == pytest.approx(3.0, abs=1e-4)
     assert figures["nf_r200_db"] == pytest.approx(3.0, abs=1e-4)
+
+
+def test_noise_bench_checks_the_names(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "noise_r50.dat", ["frequency", "inoise_spectrum"], [[5e6], [1e-9]])
+    write_wrdata(tmp_path / "noise_r200.dat", ["frequency", "onoise_spectrum"], [[5e6], [1e-9]])
+    code, figures, _, err = run("noise", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "noise_r200.dat has the columns 'onoise_spectrum'" in err
 
 
 def test_noise_bench_needs_5_mhz(tmp_path, monkeypatch, capsys):
@@ -353,32 +430,118 @@ def test_startup_bench_refuses_swapped_files(tmp_path, monkeypatch, capsys):
     assert "PD is high" in err
 
 
+def test_startup_bench_checks_the_names(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, 5e-6, 0.5e-6)
+    write_pdramp(tmp_path, 5e-6, 0.5e-6)
+    path = tmp_path / "startup_pdramp.dat"
+    _, rows = path.read_text().split("\n", 1)
+    path.write_text(" time vout idd vddx pdx\n" + rows)
+    code, figures, _, err = run("startup", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "startup_pdramp.dat has the columns 'vout idd vddx pdx'" in err
+
+
 # Device stress
 
 
-@pytest.mark.parametrize("device", ["q2", "q3"])
-def test_vce_bench(tmp_path, monkeypatch, capsys, device):
-    time = np.linspace(0, 6e-6, 601)
-    columns = {name: 1.1 + 0.1 * np.sin(time / 1e-6 + k)
-               for k, name in enumerate(["q1", "q2", "q3"])}
-    columns[device] = columns[device] + 0.3 * np.exp(-(((time - 3e-6) / 0.1e-6) ** 2))
-    write_wrdata(tmp_path / "vce.dat", ["time"] + [f"vce_{name}" for name in columns],
-                 [time, *columns.values()])
+VCE_BASES = {"q1": 1.2, "q2": 1.3, "q3": 1.25}
+MOS_BASES = {"vds": 0.3, "vgs": 0.6, "vgd": -0.3}
+TONE_WINDOWS = ((46e-6, 51e-6), (52.5e-6, 57.5e-6))
+
+
+def pulse(time, at, width=0.1e-6):
+    """Return a Gaussian pulse of unit height centred on at."""
+    return np.exp(-(((time - at) / width) ** 2))
+
+
+def write_vce(folder, bump="q2", tone_dip="q1", outside_dip="q3", windows=TONE_WINDOWS,
+              stop=86e-6, names=None, last="tone"):
+    """Write vce.dat with known peaks: a bump at 3 us, a dip at 48 us and a deeper one at 40 us."""
+    time = np.linspace(0, stop, int(round(stop / 10e-9)) + 1)
+    columns = {}
+    for name, base in VCE_BASES.items():
+        columns[name] = (base + 0.3 * (name == bump) * pulse(time, 3e-6)
+                         - 0.5 * (name == tone_dip) * pulse(time, 48e-6)
+                         - 0.8 * (name == outside_dip) * pulse(time, 40e-6))
+    tone = sum(((time >= begin) & (time <= end)).astype(float) for begin, end in windows)
+    names = names or [f"vce_{name}" for name in columns]
+    write_wrdata(folder / "vce.dat", ["time", *names, last], [time, *columns.values(), tone])
+
+
+def write_mos(folder, vds_device="mp2", vds_peak=-1.25, stop=86e-6, start=0.0, drop=None,
+              rename=None):
+    """Write mos.dat for three devices, each kind with its own known largest magnitude."""
+    time = np.linspace(start, stop, int(round((stop - start) / 10e-9)) + 1)
+    peaks = {("vds", vds_device): (20e-6, vds_peak), ("vgs", "xbias.m3"): (70e-6, 0.97),
+             ("vgd", "mp2"): (10e-6, -1.18)}
+    names, columns = ["time"], [time]
+    for device in ("mn1", "mp2", "xbias.m3"):
+        for kind, base in MOS_BASES.items():
+            name = f"{kind}_{device}"
+            if name == drop:
+                continue
+            at, peak = peaks.get((kind, device), (0, base))
+            names.append((rename or {}).get(name, name))
+            columns.append(base + (peak - base) * pulse(time, at))
+    write_wrdata(folder / "mos.dat", names, columns)
+
+
+@pytest.mark.parametrize("bump, tone_dip, outside_dip", [("q2", "q1", "q3"), ("q3", "q3", "q1")])
+@pytest.mark.parametrize("vds_device, vds_peak", [("mp2", -1.25), ("mn1", 1.31)])
+def test_vce_bench(tmp_path, monkeypatch, capsys, bump, tone_dip, outside_dip, vds_device,
+                   vds_peak):
+    write_vce(tmp_path, bump, tone_dip, outside_dip)
+    write_mos(tmp_path, vds_device, vds_peak)
     code, figures, out, _ = run("vce", tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert figures["vce_max_v"] == pytest.approx(np.max(columns[device]), abs=1e-5)
-    assert f"largest on {device} at 3 us" in out
+    assert figures["vce_max_v"] == pytest.approx(VCE_BASES[bump] + 0.3, abs=1e-6)
+    assert figures["vce_min_tone_v"] == pytest.approx(VCE_BASES[tone_dip] - 0.5, abs=1e-6)
+    assert figures["lv_vds_max_v"] == pytest.approx(abs(vds_peak), abs=1e-6)
+    assert figures["lv_vgs_max_v"] == pytest.approx(0.97, abs=1e-6)
+    assert figures["lv_vgd_max_v"] == pytest.approx(1.18, abs=1e-6)
+    assert f"largest on {bump} at 3 us" in out
+    assert f"least during a tone on {tone_dip} at 48 us" in out
+    assert f"largest |vds| on {vds_device} at 20 us" in out
+    assert "largest |vgs| on xbias.m3 at 70 us" in out
+    assert "largest |vgd| on mp2 at 10 us" in out
 
 
-def test_vce_bench_needs_vce_names(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 1e-6, 11)
-    write_wrdata(tmp_path / "vce.dat", ["time", "v(c1)"], [time, time])
-    code, _, _, err = run("vce", tmp_path, monkeypatch, capsys)
-    assert code == 1
-    assert "vce_DEVICE" in err
+@pytest.mark.parametrize("vce_options, mos_options, message", [
+    ({"windows": TONE_WINDOWS[:1]}, {}, "not exactly two tone windows"),
+    ({"windows": TONE_WINDOWS + ((60e-6, 61e-6),)}, {}, "not exactly two tone windows"),
+    ({"stop": 3e-6}, {"stop": 3e-6}, "vce.dat ends at 3 us, before its planned end at 86 us"),
+    ({}, {"stop": 80e-6}, "mos.dat ends at 80 us, before its planned end at 86 us"),
+    ({}, {"start": 1e-6}, "mos.dat runs from 1 to 86 us"),
+    ({"names": ["vce_q1", "v(c2)", "vce_q3"]}, {}, "'v(c2)' is not named vce_DEVICE"),
+    ({"names": ["vce_q1", "vce_", "vce_q3"]}, {}, "'vce_' is not named vce_DEVICE"),
+    ({"names": ["vce_q1", "vce_q1", "vce_q3"]}, {}, "names a device twice"),
+    ({"last": "vce_tone"}, {}, "not 'tone'"),
+    ({}, {"drop": "vgd_mp2"}, "has no vgd_mp2 column"),
+    ({}, {"drop": "vds_mn1"}, "has no vds_mn1 column"),
+    ({}, {"rename": {"vgs_mn1": "vgs_"}}, "'vgs_' is not named"),
+    ({}, {"rename": {"vgs_mn1": "vbs_mn1"}}, "'vbs_mn1' is not named"),
+    ({}, {"rename": {"vgs_mn1": "vgs_mp2"}}, "names vgs_mp2 twice"),
+])
+def test_vce_bench_refuses_bad_records(tmp_path, monkeypatch, capsys, vce_options, mos_options,
+                                       message):
+    write_vce(tmp_path, **vce_options)
+    write_mos(tmp_path, **mos_options)
+    code, figures, _, err = run("vce", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert message in err
+
+
+def test_vce_bench_needs_both_files(tmp_path, monkeypatch, capsys):
+    write_vce(tmp_path)
+    code, figures, _, err = run("vce", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "mos.dat is missing" in err
 
 
 # Range settling
+
+
+SETTLE_RANGE = (40e-6, 44e-6, 46e-6, 62e-6)
 
 
 def expected_settle(step, final, tau):
@@ -387,35 +550,76 @@ def expected_settle(step, final, tau):
     return tau * np.log(abs(step) * np.sinh(half) / half / (0.01 * final))
 
 
-@pytest.mark.parametrize("taus", [(300e-9, 150e-9), (150e-9, 300e-9)])
-def test_settle_bench(tmp_path, monkeypatch, capsys, taus):
-    time = ragged_grid(10e-6, 0.2e-9, 1e-9, seed=31, corners=[2e-6, 2.01e-6, 6e-6, 6.01e-6])
-    rangex = 1.2 * (np.clip((time - 2e-6) / 10e-9, 0, 1) - np.clip((time - 6e-6) / 10e-9, 0, 1))
-    first, second = np.maximum(time - 2.005e-6, 0), np.maximum(time - 6.005e-6, 0)
-    amplitude = np.select([time < 2.005e-6, time < 6.005e-6],
-                          [0.25, 0.3 - 0.05 * np.exp(-first / taus[0])],
-                          0.22 + 0.08 * np.exp(-second / taus[1]))
+def write_settle(folder, taus, edges=SETTLE_RANGE, stop=66e-6, pd_pulse=True):
+    """Write settle.dat: 0.2 and 0.4 V amplitudes in turn, each step settling with its tau."""
+    corners = [t + d for t in (*edges, 48e-6, 50e-6) for d in (0, 1e-9) if t + d < stop]
+    time = ragged_grid(stop, 0.2e-9, 1e-9, seed=31, corners=corners, start=38e-6)
+    rangex = 1.2 * sum(((-1) ** k * np.clip((time - edge) / 1e-9, 0, 1)
+                        for k, edge in enumerate(edges)), np.zeros_like(time))
+    pdx = 1.2 * (np.clip((time - 48e-6) / 1e-9, 0, 1) - np.clip((time - 50e-6) / 1e-9, 0, 1))
+    amplitude = np.full_like(time, 0.2)
+    for k, (edge, tau) in enumerate(zip(edges, taus)):
+        after = time - edge - 0.5e-9
+        target = 0.4 if k % 2 == 0 else 0.2
+        settling = target + (0.6 - 2 * target) * np.exp(-np.maximum(after, 0) / tau)
+        amplitude = np.where(after >= 0, settling, amplitude)
+    if pd_pulse:
+        powered_down = (time >= 48e-6) & (time < 50e-6)
+        woken = np.maximum(time - 50e-6, 0)
+        amplitude = np.where(powered_down, 0.01, amplitude)
+        amplitude = np.where((time >= 50e-6) & (time < SETTLE_RANGE[-1]),
+                             0.4 - 0.39 * np.exp(-woken / 1e-6), amplitude)
+    else:
+        pdx = np.zeros_like(time)
     vload = 0.6 + amplitude * np.sin(OMEGA * time)
-    write_wrdata(tmp_path / "settle.dat", ["time", "vload", "rangex"], [time, vload, rangex])
-    code, figures, _, _ = run("settle", tmp_path, monkeypatch, capsys)
+    write_wrdata(folder / "settle.dat", ["time", "vload", "rangex", "pdx"],
+                 [time, vload, rangex, pdx])
+
+
+# Each set makes a different edge the slowest. The third edge has only
+# 2 us before PD rises, so its slowest tau is kept to 150 ns, to let the
+# step die out before the final value is taken.
+@pytest.mark.parametrize("taus", [(200e-9, 80e-9, 100e-9, 120e-9),
+                                  (100e-9, 80e-9, 150e-9, 120e-9),
+                                  (100e-9, 80e-9, 120e-9, 200e-9)])
+def test_settle_bench(tmp_path, monkeypatch, capsys, taus):
+    write_settle(tmp_path, taus)
+    code, figures, out, _ = run("settle", tmp_path, monkeypatch, capsys)
     assert code == 0
-    expected = max(expected_settle(0.05, 0.3, taus[0]), expected_settle(0.08, 0.22, taus[1]))
+    expected = max(expected_settle(0.2, 0.4 if k % 2 == 0 else 0.2, tau)
+                   for k, tau in enumerate(taus))
     assert figures["range_settle_ns"] == pytest.approx(expected * 1e9, abs=1e9 / (2 * OMEGA) + 1)
+    assert out.count("settles in") == 4
 
 
-def test_settle_bench_needs_an_edge(tmp_path, monkeypatch, capsys):
-    time = ragged_grid(2e-6, 0.2e-9, 1e-9)
+@pytest.mark.parametrize("options, message", [
+    ({"stop": 43e-6}, "settle.dat ends at 43 us, before its planned end at 66 us"),
+    ({"edges": SETTLE_RANGE[:3]}, "rangex has 3 edges, 4 expected"),
+    ({"edges": SETTLE_RANGE + (64e-6,)}, "rangex has 5 edges, 4 expected"),
+    ({"edges": ()}, "rangex never goes high"),
+    ({"pd_pulse": False}, "pdx never goes high"),
+])
+def test_settle_bench_refuses_bad_records(tmp_path, monkeypatch, capsys, options, message):
+    taus = (100e-9,) * (len(options.get("edges", SETTLE_RANGE)) or 1)
+    write_settle(tmp_path, taus, **options)
+    code, figures, _, err = run("settle", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert message in err
+
+
+def test_settle_bench_checks_the_names(tmp_path, monkeypatch, capsys):
+    time = ragged_grid(66e-6, 0.5e-9, 1e-9, start=38e-6)
     write_wrdata(tmp_path / "settle.dat", ["time", "vload", "rangex"],
                  [time, np.sin(OMEGA * time), np.zeros_like(time)])
-    code, _, _, err = run("settle", tmp_path, monkeypatch, capsys)
-    assert code == 1
-    assert "rangex" in err
+    code, figures, _, err = run("settle", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "'vload rangex', 'vload rangex pdx' expected" in err
 
 
 # Main function
 
 
-def burst(time, start=3e-6):
+def burst(time, start=40e-6):
     """Return a 5 MHz burst of four cycles with a ringing tail."""
     after = time - start
     rise = np.clip(after / 0.4e-6, 0, 1)
@@ -423,20 +627,194 @@ def burst(time, start=3e-6):
     return np.where(after > 0, np.sin(OMEGA * after) * rise * tail, 0)
 
 
+MAIN_GAINS = {"r50": -10.0, "r200": 9.0}
+
+
+def write_main(folder, case, gain=None, stop=44e-6, largest=1e-9, start=40e-6, hum=0.0,
+               names=("vpad", "vload")):
+    """Write main_CASE.dat: the burst on the pad and a 6 ns late copy on the load.
+
+    hum adds a 13 MHz tone of that amplitude to the load, which the fit
+    cannot follow.
+    """
+    gain = MAIN_GAINS[case] if gain is None else gain
+    time = ragged_grid(stop, 0.2e-9, largest, seed=40 + len(case), start=39e-6)
+    vpad = 0.9 + 0.02 * burst(time, start)
+    vload = 1.25 + gain * 0.02 * burst(time - 6e-9, start) + hum * np.sin(2 * np.pi * 13e6 * time)
+    columns = {"vpad": vpad, "vload": vload}
+    write_wrdata(folder / f"main_{case}.dat", ["time", *names], [time, *map(columns.get, names)])
+    return time
+
+
 def test_main_bench(tmp_path, monkeypatch, capsys):
-    for case, gain, seed in (("r50", -10.0, 41), ("r200", 9.0, 42)):
-        time = ragged_grid(8e-6, 0.2e-9, 1e-9, seed=seed)
-        vpad = 0.9 + 0.02 * burst(time)
-        vload = 1.25 + gain * 0.02 * burst(time - 6e-9)
-        write_wrdata(tmp_path / f"main_{case}.dat", ["time", "vpad", "vload"], [time, vpad, vload])
+    peaks = {}
+    for case, gain in MAIN_GAINS.items():
+        time = write_main(tmp_path, case)
+        peaks[case] = abs(gain) * 0.02 * np.max(np.abs(burst(time)))
     code, figures, _, _ = run("main", tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert figures["echo_gain_r50_db"] == pytest.approx(20.0, abs=0.02)
-    assert figures["echo_gain_r200_db"] == pytest.approx(20 * np.log10(9), abs=0.02)
-    assert figures["echo_residual_r50_pct"] < 0.1
-    assert figures["echo_residual_r200_pct"] < 0.1
-    peak = 0.02 * np.max(np.abs(burst(ragged_grid(8e-6, 0.2e-9, 1e-9, seed=41))))
-    assert figures["echo_peak_r50_v"] == pytest.approx(10 * peak, rel=1e-3)
+    for case, gain in MAIN_GAINS.items():
+        print(f"checking {case}: gain {gain:g}, peak {peaks[case] * 1e3:.4g} mV")
+        assert figures[f"echo_gain_{case}_db"] == pytest.approx(20 * np.log10(abs(gain)), abs=0.02)
+        assert figures[f"echo_residual_{case}_pct"] < 0.1
+        assert figures[f"echo_peak_{case}_v"] == pytest.approx(peaks[case], rel=1e-3)
+
+
+def test_main_bench_gives_the_known_residual(tmp_path, monkeypatch, capsys):
+    grid = np.arange(39e-6, 44e-6, 1e-9)
+    hums = {"r50": 3e-3, "r200": 10e-3}
+    for case, hum in hums.items():
+        write_main(tmp_path, case, hum=hum)
+    code, figures, _, _ = run("main", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    for case, hum in hums.items():
+        echo = MAIN_GAINS[case] * 0.02 * burst(grid - 6e-9)
+        expected = 100 * np.sqrt(hum**2 / 2 / (np.mean(echo**2) + hum**2 / 2))
+        print(f"{case}: residual {expected:.4g} % expected")
+        assert figures[f"echo_residual_{case}_pct"] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("case", ["r50", "r200"])
+@pytest.mark.parametrize("options, message", [
+    ({"largest": 8e-9}, "time step"),
+    ({"stop": 40.4e-6}, "ends at 40.4 us, before its planned end at 44 us"),
+    ({"start": 43.3e-6}, "has not ended"),
+    ({"names": ("vload", "vpad")}, "has the columns 'vload vpad'"),
+])
+def test_main_bench_refuses_bad_records(tmp_path, monkeypatch, capsys, case, options, message):
+    for name in MAIN_GAINS:
+        write_main(tmp_path, name)
+    write_main(tmp_path, case, **options)
+    code, figures, _, err = run("main", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert f"main_{case}.dat" in err and message in err
+
+
+# Overload
+
+
+OVERLOAD_RISE, OVERLOAD_FALL = 30.0005e-6, 32.0005e-6
+IDLE_LEVEL = 0.32
+PILOT_GAIN = -10.0
+STRIDE, WINDOW = 50e-9, 1e-6
+
+
+def write_overload(folder, case, level_step=0.05, level_tau=0.2e-6, gain_dip=0.0, gain_tau=1e-6,
+                   ripple=0.6e-3, bursts=((30e-6, 32e-6),), stop=50e-6, drift=0.0, glitch=None,
+                   names=("vpad", "vload", "burst")):
+    """Write overload_CASE.dat with a known recovery of the load level and pilot gain.
+
+    After the burst the load level settles as level_step exp(-t / level_tau)
+    and the pilot's gain as 1 - gain_dip exp(-t / gain_tau). A 38 MHz
+    ripple of amplitude ripple runs through the whole record, drift adds a
+    ramp of that many volts a second after the burst, and glitch is the
+    time and height of a 20 ns pulse on the load.
+    """
+    corners = [t + d for pair in bursts for t in pair for d in (0, 1e-9) if t + d < stop]
+    time = np.union1d(ragged_grid(min(stop, 45e-6), 0.5e-9, 2e-9, seed=len(case), start=20e-6,
+                                  corners=corners),
+                      ragged_grid(stop, 0.05e-9, 0.2e-9, seed=len(case) + 1, start=45e-6))
+    burst_on = np.zeros_like(time)
+    for on, off in bursts:
+        burst_on += np.clip((time - on) / 1e-9, 0, 1) - np.clip((time - off) / 1e-9, 0, 1)
+    pilot = 10e-3 * np.cos(2 * np.pi * 2e6 * time + 0.3)
+    vpad = 0.84 + pilot + 0.5 * np.sin(OMEGA * time) * burst_on
+
+    after = np.maximum(time - OVERLOAD_FALL, 0)
+    recovering = time > OVERLOAD_FALL
+    level = np.where(recovering, level_step * np.exp(-after / level_tau) + drift * after, 0)
+    gain = 1 - np.where(recovering, gain_dip * np.exp(-after / gain_tau), 0)
+    delayed = 10e-3 * np.cos(2 * np.pi * 2e6 * (time - 3e-9) + 0.3)
+    clipped = 0.3 * np.clip(3 * np.sin(OMEGA * time), -1, 1) * burst_on
+    vload = (IDLE_LEVEL + PILOT_GAIN * delayed * gain + level + clipped
+             + ripple * np.sin(2 * np.pi * 38e6 * time))
+    if glitch:
+        vload += glitch[1] * np.exp(-(((time - glitch[0]) / 20e-9) ** 2))
+    columns = {"vpad": vpad, "vload": vload, "burst": burst_on}
+    write_wrdata(folder / f"overload_{case}.dat", ["time", *names],
+                 [time, *map(columns.get, names)])
+
+
+def level_recovery(step, tau):
+    """Return the end of the first window whose mean stays within 1 % of the idle level."""
+    start = tau * np.log(step * tau / WINDOW * (1 - np.exp(-WINDOW / tau)) / (0.01 * IDLE_LEVEL))
+    return np.ceil(start / STRIDE) * STRIDE + WINDOW
+
+
+def gain_recovery(dip, tau):
+    """Return the end of the first window whose pilot gain stays within 0.1 dB."""
+    band = 1 - 10 ** (-0.1 / 20)
+    start = tau * np.log(dip * tau / WINDOW * (1 - np.exp(-WINDOW / tau)) / band)
+    return np.ceil(start / STRIDE) * STRIDE + WINDOW
+
+
+# The load level sets one case's recovery and the pilot gain the other's
+LEVEL_CASE = {"level_step": 0.2, "level_tau": 1e-6, "ripple": 0.6e-3}
+GAIN_CASE = {"gain_dip": 0.5, "gain_tau": 1e-6, "ripple": 0.4e-3}
+
+
+@pytest.mark.parametrize("order", [("r50", "r200"), ("r200", "r50")])
+def test_overload_bench(tmp_path, monkeypatch, capsys, order):
+    level_case, gain_case = order
+    write_overload(tmp_path, level_case, **LEVEL_CASE)
+    write_overload(tmp_path, gain_case, **GAIN_CASE)
+    code, figures, out, _ = run("overload", tmp_path, monkeypatch, capsys)
+    assert code == 0
+
+    # The level entry is exact on the 50 ns grid, 3.7 us plus the window
+    by_level = level_recovery(0.2, 1e-6) * 1e6
+    print(f"recovery by the level {by_level:.3f} us, figure "
+          f"{figures[f'overload_recovery_{level_case}_us']:.3f}")
+    assert by_level == pytest.approx(4.7)
+    assert figures[f"overload_recovery_{level_case}_us"] == pytest.approx(by_level, abs=1e-3)
+
+    # The pilot's fading amplitude leaks into its bin at twice the pilot
+    # frequency, which can move the gain entry by up to 1 / (4 pi 2 MHz) =
+    # 40 ns, so one stride is allowed.
+    by_gain = gain_recovery(0.5, 1e-6) * 1e6
+    print(f"recovery by the gain {by_gain:.3f} us, figure "
+          f"{figures[f'overload_recovery_{gain_case}_us']:.3f}")
+    assert figures[f"overload_recovery_{gain_case}_us"] == pytest.approx(by_gain, abs=0.051)
+    assert by_gain < by_level - 0.2
+
+    assert figures["overload_recovery_us"] == pytest.approx(by_level, abs=1e-3)
+    assert figures[f"overload_quiet_{level_case}_mvpp"] == pytest.approx(1.2, rel=2e-3)
+    assert figures[f"overload_quiet_{gain_case}_mvpp"] == pytest.approx(0.8, rel=2e-3)
+    assert figures["overload_quiet_mvpp"] == pytest.approx(1.2, rel=2e-3)
+    assert "pilot gain 20.00 dB" in out
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"drift": 2e3}, "has not recovered"),
+    ({"level_step": 0.2, "level_tau": 4e-6}, "before the load recovers"),
+    ({"bursts": ()}, "0 edges, not exactly one burst"),
+    ({"bursts": ((30e-6, 32e-6), (34e-6, 35e-6))}, "4 edges, not exactly one burst"),
+    ({"stop": 49e-6}, "ends at 49 us, before its planned end at 50 us"),
+    ({"names": ("vload", "vpad", "burst")}, "has the columns 'vload vpad burst'"),
+])
+def test_overload_bench_refuses_bad_records(tmp_path, monkeypatch, capsys, options, message):
+    write_overload(tmp_path, "r50", **LEVEL_CASE)
+    write_overload(tmp_path, "r200", **options)
+    code, figures, _, err = run("overload", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "overload_r200.dat" in err and message in err
+
+
+@pytest.mark.parametrize("at, expected", [(46.2e-6, 3.0), (45.8e-6, 0.0)])
+def test_overload_quiet_window_is_the_last_4_us(tmp_path, monkeypatch, capsys, at, expected):
+    write_overload(tmp_path, "r50", **LEVEL_CASE)
+    write_overload(tmp_path, "r200", ripple=0.0, glitch=(at, 3e-3))
+    code, figures, _, _ = run("overload", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["overload_quiet_r200_mvpp"] == pytest.approx(expected, abs=0.05)
+    assert figures["overload_quiet_mvpp"] == pytest.approx(max(expected, 1.2), abs=0.05)
+
+
+def test_overload_bench_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    write_overload(tmp_path, "r50", **LEVEL_CASE)
+    code, figures, _, err = run("overload", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "overload_r200.dat is missing" in err
 
 
 # Gain
