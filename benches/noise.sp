@@ -41,9 +41,10 @@ echo "noise r50: Q1 load drop $&q1_drop V, X $&x_level V"
 if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
   echo "noise r50: ERROR operating point is not alive, no data written"
 else
-  noise v(vddx, outl) vsrc lin 1 5meg 5meg
-  * the spectrum plot is the current one after each noise run
+  noise v(vddx, outl) vsrc lin 1 5meg 5meg 1
+  * the spectrum plot, with one line a noise generator, is the current one
   wrdata noise_r50.dat inoise_spectrum
+  print all > noise_shares_r50.txt
 end
 
 * 200 ohm source
@@ -57,9 +58,10 @@ echo "noise r200: Q1 load drop $&q1_drop V, X $&x_level V"
 if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
   echo "noise r200: ERROR operating point is not alive, no data written"
 else
-  noise v(vddx, outl) vsrc lin 1 5meg 5meg
-  * the spectrum plot is the current one after each noise run
+  noise v(vddx, outl) vsrc lin 1 5meg 5meg 1
+  * the spectrum plot, with one line a noise generator, is the current one
   wrdata noise_r200.dat inoise_spectrum
+  print all > noise_shares_r200.txt
 end
 .endc
 .end

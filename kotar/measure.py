@@ -138,6 +138,35 @@ def noise_figure_db(inoise, resistance, temperature=NOISE_TEMPERATURE):
     return float(10 * np.log10(1 + inoise**2 / source))
 
 
+def noise_shares(contributions, total, tolerance=0.02):
+    """Return each device's share of the output noise power, largest first.
+
+    contributions maps ngspice's per-generator names, without the onoise_
+    prefix, to V/sqrt(Hz): a device's total is listed under its element name
+    (n.xdut.xq1.qnpn13g2) and its parts under that name plus a suffix, which
+    are skipped. The device totals must add up to total in power.
+    """
+    elements = {}
+    for name, value in contributions.items():
+        path, element = name.rsplit(".", 1) if "." in name else ("", name)
+        elements.setdefault(path, {})[element] = value
+    shares = {}
+    for path, group in elements.items():
+        for element, value in group.items():
+            if any(element.startswith(other + "_") for other in group if other != element):
+                continue
+            # Drop the generator's type letter from the instance path
+            device = path.split(".", 1)[-1] if path else element
+            shares[device] = shares.get(device, 0.0) + value**2 / total**2
+    if not shares:
+        raise MeasureError("no noise contribution")
+    if abs(sum(shares.values()) - 1) > tolerance:
+        raise MeasureError(
+            f"the contributions add up to {100 * sum(shares.values()):.1f}% of the output noise"
+        )
+    return sorted(shares.items(), key=lambda item: -item[1])
+
+
 # Gain and bandwidth
 
 

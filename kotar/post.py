@@ -168,7 +168,43 @@ def noise(folder):
             raise MeasureError(f"{path.name} has no point at 5 MHz")
         figures.append((f"nf_{case}_db", measure.noise_figure_db(inoise, resistance)))
         notes.append(f"{path.name}: {inoise * 1e9:.4g} nV/sqrt(Hz) at the source")
+
+        # List the largest shares of the output noise
+        path = folder / f"noise_shares_{case}.txt"
+        with reading(path):
+            contributions = read_print(path)
+            if "onoise_spectrum" not in contributions:
+                raise MeasureError("no onoise_spectrum line")
+            total = contributions.pop("onoise_spectrum")
+            generators = {name[len("onoise_"):]: value for name, value in contributions.items()
+                          if name.startswith("onoise_")}
+            shares = measure.noise_shares(generators, total)
+        notes.append(f"{path.name}: largest shares of the output noise power: " + ", ".join(
+            f"{device} {100 * share:.1f}%" for device, share in shares[:NOISE_SHARES_LISTED]))
     return figures, notes
+
+
+NOISE_SHARES_LISTED = 12
+
+
+def read_print(path):
+    """Return the name = value lines of an ngspice print as a dict."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.rpartition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            equals = ""
+        if not equals or not name.strip():
+            raise MeasureError(f"{path.name} line {number} is not name = number")
+    if not values:
+        raise MeasureError(f"{path.name} is empty")
+    return values
 
 
 def read_loop(path):

@@ -40,6 +40,21 @@ def write_wrdata(path, names, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def write_shares(folder, case, first=0.6, second=0.8):
+    """Write a noise print of two devices, each with its parts, over a total of 1 V/sqrt(Hz)."""
+    lines = [
+        "frequency = 5.0000000000e+06",
+        "inoise_spectrum = 1.0000000000e-09",
+        "onoise_spectrum = 1.0000000000e+00",
+        f"onoise_q.xdut.xloop.xcore.xq1a.qnpn13g2 = {first:.10e}",
+        f"onoise_q.xdut.xloop.xcore.xq1a.qnpn13g2_ib = {0.9 * first:.10e}",
+        f"onoise_n.xdut.xloop.xout.xre5.nr1 = {second:.10e}",
+        f"onoise_n.xdut.xloop.xout.xre5.nr1_body thermal noise = {0.9 * second:.10e}",
+        "onoise_n.xdut.xloop.xbias.xma.nsg13_lv_pmos_flicker = 0.0000000000e+00",
+    ]
+    (Path(folder) / f"noise_shares_{case}.txt").write_text("\n".join(lines) + "\n")
+
+
 def run(bench, folder, monkeypatch, capsys):
     """Run the command in-process and return its exit code, figures and output."""
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
@@ -134,6 +149,7 @@ def test_command_runs_as_a_module(tmp_path):
     for case in ("r50", "r200"):
         write_wrdata(tmp_path / f"noise_{case}.dat", ["frequency", "inoise_spectrum"],
                      [[5e6], [0.0]])
+        write_shares(tmp_path, case)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "kotar.post", "noise"], cwd=ROOT, env=env,
                             capture_output=True, text=True, check=False)
@@ -254,15 +270,43 @@ def test_noise_bench(tmp_path, monkeypatch, capsys):
                  [frequency, [1e-9, inoise, 1e-9]])
     write_wrdata(tmp_path / "noise_r200.dat", ["frequency", "inoise_spectrum"],
                  [[5e6], [2 * inoise]])
-    code, figures, _, _ = run("noise", tmp_path, monkeypatch, capsys)
+    write_shares(tmp_path, "r50", 0.6, 0.8)
+    write_shares(tmp_path, "r200", 0.8, 0.6)
+    code, figures, out, _ = run("noise", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["nf_r50_db"] == pytest.approx(3.0, abs=1e-4)
     assert figures["nf_r200_db"] == pytest.approx(3.0, abs=1e-4)
+    assert ("noise_shares_r50.txt: largest shares of the output noise power: "
+            "xdut.xloop.xout.xre5 64.0%, xdut.xloop.xcore.xq1a 36.0%") in out
+    assert ("noise_shares_r200.txt: largest shares of the output noise power: "
+            "xdut.xloop.xcore.xq1a 64.0%, xdut.xloop.xout.xre5 36.0%") in out
+
+
+@pytest.mark.parametrize("garble, message", [
+    (None, "noise_shares_r200.txt is missing"),
+    ("onoise_spectrum = 1.0", "no noise contribution"),
+    ("", "empty"),
+    ("onoise_n.xdut.xloop.xout.xre5.nr1 = 0.8\n", "no onoise_spectrum line"),
+    ("onoise_spectrum = 1.0\nonoise_n.xdut.xloop.xout.xre5.nr1 = 0.5\n", "add up to 25.0%"),
+    ("onoise_spectrum = 1.0\nonoise_n.xdut.xloop.xout.xre5.nr1 0.8\n", "line 2 is not name"),
+    ("onoise_spectrum = 1.0\nonoise_n.xdut.xloop.xout.xre5.nr1 = big\n", "line 2 is not name"),
+])
+def test_noise_bench_refuses_bad_shares(tmp_path, monkeypatch, capsys, garble, message):
+    for case in ("r50", "r200"):
+        write_wrdata(tmp_path / f"noise_{case}.dat", ["frequency", "inoise_spectrum"],
+                     [[5e6], [1e-9]])
+    write_shares(tmp_path, "r50")
+    if garble is not None:
+        (tmp_path / "noise_shares_r200.txt").write_text(garble)
+    code, figures, _, err = run("noise", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert message in err
 
 
 def test_noise_bench_checks_the_names(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "noise_r50.dat", ["frequency", "inoise_spectrum"], [[5e6], [1e-9]])
     write_wrdata(tmp_path / "noise_r200.dat", ["frequency", "onoise_spectrum"], [[5e6], [1e-9]])
+    write_shares(tmp_path, "r50")
     code, figures, _, err = run("noise", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
     assert "noise_r200.dat has the columns 'onoise_spectrum'" in err
