@@ -103,3 +103,80 @@ one controlled change in a scratch copy.
      - The integrator is driven to the fold replica's level during
        power-down; the startup bench also ramps with PD high and releases.
      - startup bench (startup_pdramp)
+   * - 14
+     - The output units saturate at their current peak: at 500 mVpp Vce of
+       Q5 swings from 0.23 to 1.34 V at typical and from 0.08 to 1.22 V at
+       slow_cold, because the cascode-gate replica's source has no headroom
+       there (its current falls from 38 to 26 uA).
+     - blocks thd_r200
+     - Vce window designed: at least 0.4 V at the slow_cold current peak,
+       at most 1.5 V everywhere. The replica's source keeps its current at
+       slow_cold, and Q3A gets its own gate level.
+     - vce bench (vce_min_tone_v, project row at least 0.4 V; vce_max_v);
+       thd bench at every corner (q3a_vce_min_CASE_v in its log)
+   * - 15
+     - The fold source MF leaves saturation at the top of F's swing and puts
+       a -44.6 dBc second harmonic on X.
+     - blocks THD at tt and fast_hot
+     - F budgeted against all its users (row 19).
+     - thd bench (mf_vsd_min_CASE_v in its log)
+   * - 16
+     - The loop bench gives no value at any corner: Newton fails from a
+       15-node nodeset and some fallbacks land in a wrong state. The post
+       refused the real -144 to -163 degree phase at 1 MHz with IN open and
+       took the worst of whatever case files existed.
+     - blocks the three pm rows
+     - Every node seeded from `make nodeset` (tools/nodeset.py); every AC
+       bench checks Q1's current and X's level before it writes a figure;
+       the post needs all nine cases and reads a lag of up to 170 degrees
+       at 1 MHz.
+     - loop bench at every corner; post tests with a missing case and with
+       two crossings of unequal margin in both orders
+   * - 17
+     - With the bench repaired, the worst signal-loop margin is 30.8 degrees
+       (0.5 m cable, typical) and 31.2 degrees (IN open, fast_hot), from a
+       pole at (R2 + 50 ohm) x 5.4 pF on the path B, Q3A, M4, D, R2, X.
+     - blocks pm_signal_r50
+     - 16.2 pF from X to a plate that an HV NMOS driven like MR grounds in
+       the 50 ohm range only.
+     - loop bench, every source case, every corner; s11 bench
+   * - 18
+     - After a 5 MHz tone of about 450 mVpp or more at the load through the
+       cable-fed transducer at slow_cold, the amplifier locks into a 38 MHz
+       oscillation that only power-down stops.
+     - blocks the product
+     - Recovery from overload is a requirement. The switched capacitor of
+       row 17 removes the oscillation.
+     - overload bench at every corner, both transducer sources (project rows
+       overload_recovery and overload_quiet)
+   * - 19
+     - F has three users that no single level serves with today's devices:
+       Q3A's Vce floor at its peak, M4 in saturation at D's peak in the
+       200 ohm range, and MF with margin at F's top.
+     - blocks thd_r200 at slow_cold
+     - M4 and MF widened, F held about 0.6 V below VDD.
+     - thd bench logs (Q3A least Vce, M4 and MF least source-drain voltage)
+   * - 20
+     - The headroom levers cannot bring the 50 ohm noise figure to 4 dB at
+       fast_hot: about -8% of F - 1 at best, where -13% is needed.
+     - likely misses nf_r50
+     - Spend power on the input stage's noise within 19.5 mW at typical;
+       three recorded attempts, then the row stays listed with its analysis.
+     - noise bench with per-device shares in its log; power bench
+   * - 21
+     - No row measures MOS voltages, and the LV NMOS cascodes (1.2 V devices)
+       see up to 1.23 V drain-source in power-down at fast_hot.
+     - risk to reliability
+     - Every LV device's largest drain-source, gate-source and gate-drain
+       voltage is a figure of the vce bench with a project row at 1.32 V;
+       F is clamped below VDD in power-down.
+     - vce bench (lv_vds_max_v, lv_vgs_max_v, lv_vgd_max_v) at every corner
+       and at the crossings
+   * - 22
+     - The switched capacitor's bottom plate is left charged after a
+       power-down in the 200 ohm range and dumps about 5 pC into X at the
+       next change to the 50 ohm range.
+     - risk to the settling stretch row
+     - 100 kohm from the plate to VSS.
+     - settle bench, with a power-down in the 200 ohm range before the last
+       change to the 50 ohm range
