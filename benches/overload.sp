@@ -39,6 +39,11 @@ rlink200 port200 pin {high_range ? 1m : 1g}
 
 xdut in out iref range pd vdd dvdd vss kotar
 
+* Q1 saturates hard during the burst, and at fast_hot in the 200 ohm range
+* the transient stopped on "timestep too small" in Q1 with the default gmin.
+* 100 pS across each junction leaks at most 0.1 nA at these levels.
+.option gmin=1e-10
+
 .control
 set num_threads=1
 set wr_vecnames
