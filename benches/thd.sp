@@ -50,28 +50,41 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vddx) v(outl) v(xdut.xloop.d) i(vsenser1) i(vsenser2a)
+save xdut.xloop.xout.sf xdut.xloop.xout.f
+save xdut.xloop.xout.c3a1 xdut.xloop.xout.c3a2 xdut.xloop.xout.c3a3 xdut.xloop.xout.c3a4
+save xdut.xloop.xout.r3a1 xdut.xloop.xout.r3a2 xdut.xloop.xout.r3a3 xdut.xloop.xout.r3a4
 set tone_guess = 55m
 
 foreach range 0 1
-  * run a guessed tone and size it from the load swing over the three periods before 33 us
+  * run a guessed tone and size it from the load swing over the last 10 periods
+  echo thd: range $range sizing run
   alterparam high_range = $range
   alterparam tone_peak = $tone_guess
   reset
-  tran 1n 33u 32.4u 3.9n uic
+  tran 1n 36u 34u 3.9n uic
   let vload = v(vddx) - v(outl)
   let tone_sized = $tone_guess * 0.5 / (vecmax(vload) - vecmin(vload))
 
   * run at 500 mVpp and keep the last 15 periods
+  echo thd: range $range run at $&tone_sized V peak
   alterparam tone_peak = $&tone_sized
   reset
   tran 1n 36u 33u 3.9n uic
   let vload = v(vddx) - v(outl)
   let vd = v(xdut.xloop.d)
   let im4 = i(vsenser1) + i(vsenser2a)
+
+  * take the fold source and fold device headroom and the folded units' Vce
+  let vsdmf = v(xdut.xloop.xout.sf) - v(xdut.xloop.xout.f)
+  let vsdm4 = v(xdut.xloop.xout.f) - v(xdut.xloop.d)
+  let vceq3a1 = v(xdut.xloop.xout.c3a1) - v(xdut.xloop.xout.r3a1)
+  let vceq3a2 = v(xdut.xloop.xout.c3a2) - v(xdut.xloop.xout.r3a2)
+  let vceq3a3 = v(xdut.xloop.xout.c3a3) - v(xdut.xloop.xout.r3a3)
+  let vceq3a4 = v(xdut.xloop.xout.c3a4) - v(xdut.xloop.xout.r3a4)
   if $range = 0
-    wrdata thd_r50.dat vload vd im4
+    wrdata thd_r50.dat vload vd im4 vsdmf vsdm4 vceq3a1 vceq3a2 vceq3a3 vceq3a4
   else
-    wrdata thd_r200.dat vload vd im4
+    wrdata thd_r200.dat vload vd im4 vsdmf vsdm4 vceq3a1 vceq3a2 vceq3a3 vceq3a4
   end
 end
 .endc

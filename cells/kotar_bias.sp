@@ -5,18 +5,21 @@
 xrr vdd sr vss rppd w=1u l=23u
 xmr iref iref sr vdd sg13_lv_pmos w=4.6u l=0.5u
 
-* switched and filtered load gate line, 330 kHz
-xmsw iref pdbh vf vss sg13_hv_nmos w=4u l=0.45u
-xrfl vf vpl vss rhigh w=1u l=37u
+* filtered load gate line, 280 kHz
+* The line stays biased in power-down, where the clamp on c2 leaves the
+* stage 1 load without current. A release then dumps no charge into IREF.
+xrfl iref vpl vss rhigh w=1u l=44u
 xcfl vdd vpl cap_cmim w=80u l=80u
 
-* 50 uA copies, each under an HV cascode
+* 50 uA copies, each under an HV cascode that opens in power-down
+* The copies stay biased and their cascodes open instead, so that no LV
+* drain falls 1.8 V below its source.
 xra vdd sa vss rppd w=1u l=23u
 xma da vpl sa vdd sg13_lv_pmos w=4.6u l=0.5u
-xmca vn2 vss da vdd sg13_hv_pmos w=4u l=0.45u
+xmca vn2 pdh da vdd sg13_hv_pmos w=4u l=0.45u
 xrb vdd sb vss rppd w=1u l=23u
 xmb db vpl sb vdd sg13_lv_pmos w=4.6u l=0.5u
-xmcb vg2 vss db vdd sg13_hv_pmos w=4u l=0.45u
+xmcb vg2 pdh db vdd sg13_hv_pmos w=4u l=0.45u
 
 * NMOS reference, 1/7 of the stage 2 sink
 xmn2 vn2 vn2 vss vss sg13_hv_nmos w=5.7u l=2u
@@ -25,48 +28,64 @@ xmn2 vn2 vn2 vss vss sg13_hv_nmos w=5.7u l=2u
 xrg2 ng2 vss vss rppd w=1u l=57u
 xmg2 vg2 vg2 ng2 vss sg13_hv_nmos w=4u l=0.45u
 
-* output cascode gate, replica of E + I Re + Vbe + Vce + Vgs at 1/6 current
-* It stays on in power-down, 0.35 V lower, so that the cascodes hold every
-* collector near 1.1 V while the output units trickle.
-xrc vdd sc vss rppd w=1u l=23u
-xmc dc iref sc vdd sg13_lv_pmos w=4.6u l=0.5u
-xmcc gcr vss dc vdd sg13_hv_pmos w=4u l=0.45u
-xrre2 qre2 vss vss rppd w=1u l=27u
-xrre qre qre2 vss rppd w=1u l=15.3u
-xmre qre2 pdh vss vss sg13_hv_nmos w=2u l=0.45u
+* output cascode gate, replica of E + I Re + Vbe + Vgs at 1/6 current
+* The NMOS diode runs 13 times denser than the cascodes. Its excess gate
+* drive rises with temperature and cancels the fall of the replica Vbe, so
+* the collectors sit about 0.9 V above their emitters at every corner.
 * Self-heating is off in the replica diodes because their thermal node
 * stalls the operating point, and at 40 uW they heat by under 1 K.
+xrre3 qre3 vss vss rhigh w=1u l=1.7u
+xrre2 qre2 qre3 vss rppd w=1u l=10.3u
+xrre qre qre2 vss rppd w=1u l=25.4u
 xqr qr qr qre vss npn13G2 Nx=1 selft=0
-xrvce nc2 qr vss rppd w=1u l=14.4u
-xmgc gcr gcr nc2 vss sg13_lv_nmos w=1.67u l=0.13u
+xmgc gcr gcr qr vss sg13_lv_nmos w=2u l=0.5u
 
-* cascode gate rises with 4 us after a ramp or a release, slower than the
-* loop, and falls at once into power-down through the bypass
-xrgc gcr vgc vss rhigh w=1u l=150u
-xcgc1 vgc vss cap_cmim w=80u l=80u
-xcgc2 vgc vss cap_cmim w=80u l=80u
+* replica current, 50 uA from a low-headroom mirror of the preset sink
+* The copy has 0.13 V at the slow corner, so both PMOS devices run in weak
+* inversion and long. The resistor matches the NMOS copy's drain to its diode.
+xmcn gn dp vss vss sg13_hv_nmos w=2u l=4u
+xrcn gr gn vss rhigh w=1u l=44u
+xmcd gr gr vdd vdd sg13_lv_pmos w=64u l=4u ng=8
+xmc gcr gr vdd vdd sg13_lv_pmos w=256u l=4u ng=32
+
+* power-down level, 0.28 V lower
+* The switch gate is charged from PD at once and discharged by 2.5 uA, about
+* 0.13 V/us. It also follows VDD up on a ramp. The cascode gates therefore
+* reach their working level 5 to 9 us after a ramp or a release, once the
+* output units carry their current.
+xmre qre2 gre vss vss sg13_hv_nmos w=10u l=0.45u
+xmgre pdh pdh gre vss sg13_hv_nmos w=10u l=0.45u
+xmgs gre dp vss vss sg13_hv_nmos w=1u l=10u
+xcgre1 vdd gre cap_cmim w=80u l=80u
+xcgre2 vdd gre cap_cmim w=80u l=80u
+
+* cascode gate filter, 0.12 us, bypassed in power-down
+xrgc gcr vgc vss rhigh w=1u l=37u
+xcgc vgc vss cap_cmim w=40u l=40u
 xmgcb vgc pdbh gcr vdd sg13_hv_pmos w=4u l=0.45u
 
 * output units trickle at 10 uA in power-down
 * The follower also keeps B at or above the trickle level while the loop
 * starts, so no unit sits at zero current under a biased cascode. It is
-* cut in power-down, where the switch alone holds B.
+* cut in power-down, where the switch alone holds B. The capacitor on its
+* gate takes the kick of its drain at a release.
 xrt vdd st vss rppd w=1u l=116u
 xmt dt iref st vdd sg13_lv_pmos w=0.92u l=0.5u
 xmct gt vss dt vdd sg13_hv_pmos w=4u l=0.45u
 xmgt gt gt bt vss sg13_hv_nmos w=4u l=0.45u
+xcgt gt vss cap_cmim w=36u l=36u
 xqt bt bt rt vss npn13G2 Nx=1 selft=0
 xrtt rt vss vss rppd w=1u l=6.15u
 xmbt b pdh bt vss sg13_hv_nmos w=2u l=0.45u
 xmft dft gt b vss sg13_hv_nmos w=100u l=0.45u ng=10
 xmfs dft pdh vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
 
-* M4 gate, F held 0.6 V below VDD, filtered at 300 kHz
+* M4 gate, F held 0.6 V below VDD, filtered at 170 kHz
 xrm4 vdd sm4 vss rppd w=1u l=46u
-xmm4 gm4 gm4 sm4 vdd sg13_hv_pmos w=10u l=0.45u
+xmm4 gm4 gm4 sm4 vdd sg13_hv_pmos w=40u l=0.45u ng=4
 xmm4s gm4 vn2 vss vss sg13_hv_nmos w=5.7u l=2u
 xrgm4 gm4 vgm4 vss rhigh w=1u l=74u
-xcgm4 vdd vgm4 cap_cmim w=40u l=40u
+xcgm4 vdd vgm4 cap_cmim w=80u l=80u
 
 * servo: 100 ohm sense against 2.4 kohm with 50 uA, integrated on vpf
 xrsn vdd sense vss rppd w=10u l=3.6u
@@ -82,16 +101,17 @@ xci3 vdd vpf cap_cmim w=80u l=80u
 xci4 vdd vpf cap_cmim w=80u l=80u
 
 * servo preset, fold source replica at 1/200
+* The long NMOS diode lifts the LV copy's drain, to keep its drain-source
+* voltage under 1.1 V at the fast corner.
 xmpc dp iref sp vdd sg13_lv_pmos w=1.15u l=0.5u
 xrpc vdd sp vss rppd w=1u l=92u
-xmpn dp dp vss vss sg13_hv_nmos w=1u l=1u
-xmps vpr dp vss vss sg13_hv_nmos w=1u l=1u
+xmpn dp dp vss vss sg13_hv_nmos w=2u l=4u
+xmps vpr dp vss vss sg13_hv_nmos w=2u l=4u
 xrpr vdd spr vss rppd w=1u l=62u
-xmpr vpr vpr spr vdd sg13_lv_pmos w=1.15u l=0.5u
+xmpr vpr vpr spr vdd sg13_lv_pmos w=2.3u l=0.5u
 xmph vpf pdh vpr vss sg13_hv_nmos w=4u l=0.45u
 
 * power-down clamps
-xpd1 vpl pdbh vdd vdd sg13_hv_pmos w=2u l=0.45u
 xpd3 vn2 pdh vss vss sg13_hv_nmos w=2u l=0.45u
 xpd4 vg2 pdh vss vss sg13_hv_nmos w=2u l=0.45u
 

@@ -7,14 +7,19 @@ voltage less a threshold. The same happened for about 2 us after every PD
 release, and in steady power-down the trickle left 1.52 V.
 
 Fixes:
-- An HV NMOS follower keeps B at or above the trickle replica level, so the
-  units never fall to zero current. Its diode is 4 um wide so that it stays
-  off at the bottom of the 500 mVpp swing (a 1 um diode cost 11 dB of THD).
-  It is cut in power-down, where it had raised the PD current to 1 mA.
-- The cascode gate reaches its working level through 200 kohm and 19 pF
-  (4 us) after a ramp or a release, and drops into power-down at once
-  through a bypass switch.
-- In power-down the replica sits 0.35 V lower.
+- An HV NMOS follower keeps B at or above the trickle level while the loop
+  starts, so the units never fall to zero current. Its diode is 4 um wide so
+  that it stays off at the bottom of the 500 mVpp swing (a 1 um diode cost
+  11 dB of THD). It is cut in power-down, where it had raised the PD current
+  to 1 mA. A 2 pF capacitor on its gate absorbs the step of its drain at a
+  release, which otherwise lifted B by 0.13 V for 20 ns.
+- The replica sits 0.28 V lower in power-down, and stays there after a ramp
+  or a release until the switch gate in kotar_bias has discharged, 5 to 9 us
+  later. By then the units carry their current. Do not shorten this delay
+  below the loop's start: a unit at its trickle under the working gate level
+  reaches about 1.6 V.
+- The cascode gates join the replica at once on entry into power-down, so
+  the collectors fall with the current.
 
-The largest Vce is now 1.47 to 1.50 V over the three corners, with little
-margin at typical.
+The largest Vce in the vce bench (schematic) is now 1.45 V at tt, 1.48 V at
+slow_cold and 1.41 V at fast_hot, all at a release.
