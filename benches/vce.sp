@@ -171,18 +171,6 @@ let vgs_bias_mpr = v(xdut.xloop.xbias.vpr) - v(xdut.xloop.xbias.spr)
 let vgd_bias_mpr = v(xdut.xloop.xbias.vpr) - v(xdut.xloop.xbias.vpr)
 
 * take the voltages of the level shifter inputs
-let vds_ctrl_m1 = v(xdut.xloop.xctrl.rangeb) - v(vss)
-let vgs_ctrl_m1 = v(range) - v(vss)
-let vgd_ctrl_m1 = v(range) - v(xdut.xloop.xctrl.rangeb)
-let vds_ctrl_m2 = v(xdut.xloop.xctrl.rangeb) - v(dvdd)
-let vgs_ctrl_m2 = v(range) - v(dvdd)
-let vgd_ctrl_m2 = v(range) - v(xdut.xloop.xctrl.rangeb)
-let vds_ctrl_m9 = v(xdut.xloop.xctrl.pdb) - v(vss)
-let vgs_ctrl_m9 = v(pd) - v(vss)
-let vgd_ctrl_m9 = v(pd) - v(xdut.xloop.xctrl.pdb)
-let vds_ctrl_m10 = v(xdut.xloop.xctrl.pdb) - v(dvdd)
-let vgs_ctrl_m10 = v(pd) - v(dvdd)
-let vgd_ctrl_m10 = v(pd) - v(xdut.xloop.xctrl.pdb)
 
 wrdata mos.dat vds_gain_ml vgs_gain_ml vgd_gain_ml vds_out_mc3a1 vgs_out_mc3a1 vgd_out_mc3a1
 + vds_out_mc3a2 vgs_out_mc3a2 vgd_out_mc3a2 vds_out_mc3a3 vgs_out_mc3a3 vgd_out_mc3a3
@@ -193,8 +181,8 @@ wrdata mos.dat vds_gain_ml vgs_gain_ml vgd_gain_ml vds_out_mc3a1 vgs_out_mc3a1 v
 + vds_bias_mb vgs_bias_mb vgd_bias_mb vds_bias_mgc vgs_bias_mgc vgd_bias_mgc vds_bias_mcd
 + vgs_bias_mcd vgd_bias_mcd vds_bias_mc vgs_bias_mc vgd_bias_mc vds_bias_mt vgs_bias_mt
 + vgd_bias_mt vds_bias_msa vgs_bias_msa vgd_bias_msa vds_bias_msb vgs_bias_msb vgd_bias_msb
-+ vds_bias_mpc vgs_bias_mpc vgd_bias_mpc vds_bias_mpr vgs_bias_mpr vgd_bias_mpr vds_ctrl_m1
-+ vgs_ctrl_m1 vgd_ctrl_m1 vds_ctrl_m2 vgs_ctrl_m2 vgd_ctrl_m2 vds_ctrl_m9 vgs_ctrl_m9
-+ vgd_ctrl_m9 vds_ctrl_m10 vgs_ctrl_m10 vgd_ctrl_m10
++ vds_bias_mpc vgs_bias_mpc vgd_bias_mpc vds_bias_mpr vgs_bias_mpr vgd_bias_mpr
++
++
 .endc
 .end

@@ -3,8 +3,8 @@
 .subckt kotar_ctrl range pd mrg pdh pdbh dvdd vdd vss
 
 * invert range on DVDD
-xm1 rangeb range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one small gate
-xm2 rangeb range dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos for mobility
+xm1 rangeb range vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thick oxide, DVDD reaches the thin oxide's 1.32 V
+xm2 rangeb range dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the nmos for mobility
 
 * shift range to VDD
 xm3 rangen range vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ overpowers the pmos down to 0.9 V input
@@ -17,8 +17,8 @@ xm7 mrg rangep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 xm8 mrg rangep vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ MR gate is about 50 fF
 
 * invert pd on DVDD
-xm9 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one small gate
-xm10 pdb pd dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos for mobility
+xm9 pdb pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thick oxide, DVDD reaches the thin oxide's 1.32 V
+xm10 pdb pd dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the nmos for mobility
 
 * shift pd to VDD
 xm11 pdn pd vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ overpowers the pmos down to 0.9 V input

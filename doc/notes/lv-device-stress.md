@@ -39,7 +39,7 @@ power-down, so its cascodes see the same 1.2 V as the others.
 
 Largest absolute value over the vce record, schematic:
 
-| corner | amplifier devices | where | level shifter inputs |
+| corner | amplifier devices | where | level shifter inputs, while still LV |
 |---|---|---|---|
 | tt | 1.15 V | stage 1 load, release | 1.20 V |
 | slow_cold | 1.28 V | stage 1 load, release | 1.09 V |
@@ -47,11 +47,13 @@ Largest absolute value over the vce record, schematic:
 | slow_cold at 2.625 V | 1.28 V | stage 1 load, release | 1.09 V |
 | fast_hot at 2.375 V | 1.07 V | Q5 cascode, release | 1.322 V |
 
-The level shifter's LV inputs (kotar_ctrl xm1, xm2, xm9, xm10) sit at DVDD
-itself, so at DVDD = 1.32 V any ground bounce puts them over the row. At a
-PD edge the chip's 7 mA step bounces VSS and DVDD by about 2 mV. This is
-not an overstress of the device, but the row as written fails by 2 mV at
-fast_hot.
+The level shifter's input inverters (kotar_ctrl xm1, xm2, xm9, xm10) were
+LV devices on DVDD itself, so at DVDD = 1.32 V any ground bounce put them
+over the row: at a PD edge the chip's 7 mA step bounces VSS and DVDD by about
+2 mV, which gave 1.322 V at fast_hot. They are now HV devices (1 and 2 um
+wide, 0.45 um long), like the rest of the level shifter, and kotar_ctrl has
+no LV device left. The level shifter's rows still hold, with a largest delay of 4.3 ns at
+slow_cold and the MR gate switched within 2.1 ns.
 
 The Q5 cascode's 1.31 V at fast_hot comes from a 20 ns pulse at the release:
 the B follower turns on before the stage 2 sink and lifts the units to about
