@@ -87,13 +87,9 @@ xmm4s gm4 vn2 vss vss sg13_hv_nmos w=5.7u l=2u
 xrgm4 gm4 vgm4 vss rhigh w=1u l=74u
 xcgm4 vdd vgm4 cap_cmim w=80u l=80u
 
-* servo: 200 ohm sense against 4.8 kohm with 50 uA, integrated on vpf
-* The sense and reference resistors set a 160 kHz crossover, so the output
-* level is back within 1% a few microseconds after an overload has upset the
-* fold current. Halving the integrator instead doubles the servo's noise on
-* the fold source's gate and costs 0.2 dB of noise figure.
-xrsn vdd sense vss rppd w=10u l=7.46u
-xrref vdd ref vss rppd w=1u l=18.2u
+* servo: 100 ohm sense against 2.4 kohm with 50 uA, integrated on vpf
+xrsn vdd sense vss rppd w=10u l=3.6u
+xrref vdd ref vss rppd w=1u l=9u
 xmrefs ref vn2 vss vss sg13_hv_nmos w=5.7u l=2u
 xmsa gs gs sense vdd sg13_lv_pmos w=2u l=1u
 xmsas gs vn2 vss vss sg13_hv_nmos w=0.5u l=2u
