@@ -49,7 +49,7 @@ set wr_singlescale
 optran 1 1 1 50n 300u 0
 save v(xdut.b) i(v.xdut.vt) v(xdut.vpf) i(v.xdut.vtb) v(in) v(vdd) v(xdut.xloop.xgain.sl)
 
-* live operating point: Q1's 2.5 mA across its 120 ohm load, X one Vbe above E
+* live operating point: Q1's 2.9 mA across its 104 ohm load, X one Vbe above E
 set q1_drop_min = 0.15
 set q1_drop_max = 0.5
 set x_min = 0.6

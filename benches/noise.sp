@@ -27,7 +27,7 @@ set wr_singlescale
 * Newton first, then a 300 us transient where it fails
 optran 1 1 1 50n 300u 0
 
-* live operating point: Q1's 2.5 mA across its 120 ohm load, X one Vbe above E
+* live operating point: Q1's 2.9 mA across its 104 ohm load, X one Vbe above E
 set q1_drop_min = 0.15
 set q1_drop_max = 0.5
 set x_min = 0.6

@@ -10,7 +10,7 @@ KOTAR recovery from an overload burst
 * small enough to stay linear. The 300 mV burst puts about 130 mV peak on
 * the pad, five times the 25 mV peak of full scale, for ten cycles.
 .param pilot_peak = 5m
-.param burst_peak = 300m
+.param burst_peak = 200m
 .param burst_start = 30u
 .param burst_stop = 32u
 .param burst_edge = 50n

@@ -5,11 +5,12 @@
 xrr vdd sr vss rppd w=1u l=23u
 xmr iref iref sr vdd sg13_lv_pmos w=4.6u l=0.5u
 
-* filtered load gate line, 280 kHz
+* filtered load gate line, 140 kHz
 * The line stays biased in power-down, where the clamp on c2 leaves the
 * stage 1 load without current. A release then dumps no charge into IREF.
 xrfl iref vpl vss rhigh w=1u l=44u
 xcfl vdd vpl cap_cmim w=80u l=80u
+xcfl2 vdd vpl cap_cmim w=80u l=80u
 
 * 50 uA copies, each under an HV cascode that opens in power-down
 * The copies stay biased and their cascodes open instead, so that no LV

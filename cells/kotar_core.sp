@@ -1,11 +1,12 @@
 * kotar input core
 .subckt kotar_core x e d c2 vg2 mrg vss
 
-* input device, four Nx=10 at 0.625 mA each for low rb
+* input device, five Nx=10 at 0.58 mA each for low rb
 xq1a c1 x e vss npn13G2 Nx=10
 xq1b c1 x e vss npn13G2 Nx=10
 xq1c c1 x e vss npn13G2 Nx=10
 xq1d c1 x e vss npn13G2 Nx=10
+xq1e c1 x e vss npn13G2 Nx=10
 
 * cascode, HV because c2 reaches VDD in power-down
 xm2 c2 vg2 c1 vss sg13_hv_nmos w=200u l=0.45u ng=20

@@ -1,9 +1,9 @@
 * kotar gain stages
 .subckt kotar_gain c2 b vpl vn2 pdh pdbh vdd vss
 
-* stage 1 load, 2.5 mA, 50 times the reference
-xrl vdd sl vss rppd w=10u l=4.4u
-xml c2 vpl sl vdd sg13_lv_pmos w=230u l=0.5u ng=20
+* stage 1 load, 2.9 mA, 57.5 times the reference
+xrl vdd sl vss rppd w=10u l=3.74u
+xml c2 vpl sl vdd sg13_lv_pmos w=264.5u l=0.5u ng=23
 
 * stage 2, 0.35 mA
 xrs2 vdd s2 vss rppd w=2u l=3.0u

@@ -26,19 +26,19 @@ xmc3a4 f ga c3a4 vss sg13_lv_nmos w=80u l=0.13u ng=16
 * feedback units returned to VDD through the servo's sense diode
 xq3b1 c3b1 b r3b1 vss npn13G2 Nx=1 selft=0
 xre3b1 r3b1 e vss rppd w=1u l=6.15u
-xcr3b1 r3b1 gb cap_cmim w=17.3u l=17.3u
+xcr3b1 r3b1 gb cap_cmim w=12u l=12u
 xmc3b1 sense gb c3b1 vss sg13_lv_nmos w=80u l=0.13u ng=16
 xq3b2 c3b2 b r3b2 vss npn13G2 Nx=1 selft=0
 xre3b2 r3b2 e vss rppd w=1u l=6.15u
-xcr3b2 r3b2 gb cap_cmim w=17.3u l=17.3u
+xcr3b2 r3b2 gb cap_cmim w=12u l=12u
 xmc3b2 sense gb c3b2 vss sg13_lv_nmos w=80u l=0.13u ng=16
 xq3b3 c3b3 b r3b3 vss npn13G2 Nx=1 selft=0
 xre3b3 r3b3 e vss rppd w=1u l=6.15u
-xcr3b3 r3b3 gb cap_cmim w=17.3u l=17.3u
+xcr3b3 r3b3 gb cap_cmim w=12u l=12u
 xmc3b3 sense gb c3b3 vss sg13_lv_nmos w=80u l=0.13u ng=16
 xq3b4 c3b4 b r3b4 vss npn13G2 Nx=1 selft=0
 xre3b4 r3b4 e vss rppd w=1u l=6.15u
-xcr3b4 r3b4 gb cap_cmim w=17.3u l=17.3u
+xcr3b4 r3b4 gb cap_cmim w=12u l=12u
 xmc3b4 sense gb c3b4 vss sg13_lv_nmos w=80u l=0.13u ng=16
 
 * copy unit, one ninth of the current in Rf
@@ -46,15 +46,16 @@ xq5 c5 b r5 vss npn13G2 Nx=1 selft=0
 xre5 r5 e vss rppd w=1u l=6.15u
 * zero at 69 MHz against the load pole
 xcb5 r5 e cap_cmim w=30u l=30u
-xcr5 r5 gb cap_cmim w=17.3u l=17.3u
+xcr5 r5 gb cap_cmim w=12u l=12u
 xmc5 out gb c5 vss sg13_lv_nmos w=80u l=0.13u ng=16
 
 * cascode gate lines, Q3A on its own
 * Each line follows its units' emitters above 0.6 MHz, so a collector rises
-* with its emitter and Vce swings 0.8 V instead of 1.05 V at 500 mVpp. The
-* Q3B and Q5 line follows by 30%, the Q3A line by 15% only, to keep those
-* collectors about 0.1 V below F at the slow corner's current peak. The lines
-* join vgc in power-down.
+* with its emitter and Vce swings less than the emitter at 500 mVpp. The
+* Q3B and Q5 line follows by about 20%, because 30% left only 44 degrees of
+* signal-loop margin with the direct transducer at slow_cold. The Q3A line
+* follows by 15%, to keep those collectors about 0.1 V below F at the slow
+* corner's current peak. The lines join vgc in power-down.
 xrga vgc ga vss rhigh w=1u l=37u
 xcva ga vss cap_cmim w=49u l=49u
 xmgab ga pdbh vgc vdd sg13_hv_pmos w=4u l=0.45u

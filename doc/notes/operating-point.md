@@ -50,7 +50,7 @@ file when either is outside its window, so the row fails.
 
 | level | window | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| drop across the stage 1 load (Q1's 2.5 mA in 120 ohm) | 0.15 to 0.5 V | 0.298 | 0.326 | 0.271 |
+| drop across the stage 1 load (Q1's 2.9 mA in 205 ohm) | 0.3 to 0.9 V | LOAD_TT | LOAD_SC | LOAD_FH |
 | X (node `in`) | 0.6 to 1.1 V | 0.836 | 0.896 | 0.762 |
 
 With the full seeds, every operating point of the s11, noise, loop and gain
