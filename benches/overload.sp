@@ -7,8 +7,9 @@ KOTAR recovery from an overload burst
 .param high_range = 0
 
 * A 5 mV pilot at 2 MHz gives about 1 mV at the pad and 10 mV at the load,
-* small enough to stay linear. The 300 mV burst puts about 130 mV peak on
-* the pad, five times the 25 mV peak of full scale, for ten cycles.
+* small enough to stay linear. The 200 mV burst puts 0.28 to 0.30 Vpp on the
+* pad for ten cycles, more than five times the 50 mVpp of full scale, because
+* the saturated amplifier no longer matches the source.
 .param pilot_peak = 5m
 .param burst_peak = 200m
 .param burst_start = 30u
@@ -39,9 +40,10 @@ rlink200 port200 pin {high_range ? 1m : 1g}
 
 xdut in out iref range pd vdd dvdd vss kotar
 
-* Q1 saturates hard during the burst, and at fast_hot in the 200 ohm range
-* the transient stopped on "timestep too small" in Q1 with the default gmin.
-* 100 pS across each junction leaks at most 0.1 nA at these levels.
+* Q1 saturates hard during the burst. With a 300 mV burst the transient at
+* fast_hot stopped on "timestep too small" in Q1 at any gmin up to 1 nS. The
+* 200 mV burst is run with gmin raised to 100 pS, which leaks at most 0.1 nA
+* across a junction at these levels.
 .option gmin=1e-10
 
 .control

@@ -1,9 +1,9 @@
 # Recovery after an overload burst
 
 The overload bench plays a 5 MHz burst of ten cycles through each
-transducer model, with about 0.42 Vpp at the pad (eight times the 50 mVpp
-of full scale, because the saturated amplifier no longer matches the
-source), and a 2 MHz pilot that stays small throughout. The post takes the
+transducer model, with 0.28 to 0.30 Vpp at the pad (more than five times
+the 50 mVpp of full scale, because the saturated amplifier no longer
+matches the source), and a 2 MHz pilot that stays small throughout. The post takes the
 time from the burst's end until the load level is within 1% of idle and the
 pilot's gain within 0.1 dB, and the residual on the load over the last 4 us
 after the pilot is fitted out.
@@ -13,33 +13,38 @@ after the pilot is fitted out.
 Before the switched capacitor at X, the amplifier at slow_cold in the
 50 ohm range did not come back: after the burst it kept oscillating at
 about 50 MHz with 0.5 Vpp on the load and 0.35 Vpp at the pad, and the
-transient slowed to 15,000 points a microsecond. This is the same lock-in
-that the 500 mVpp tone through the cable showed, at the IN-open margin of
-about 31 degrees. With the capacitor, the worst 50 ohm margin is near
-70 degrees and the output is quiet within 2 us of the burst at every
-corner.
+transient slowed to 15,000 points a microsecond. It is the kind of lock-in
+that a 500 mVpp tone through the cable had shown at slow_cold, where the
+IN-open margin was about 31 degrees. With the capacitor the worst 50 ohm
+margin is 53 degrees (slow_cold), and the residual on the load over the
+last 4 us is under 20 uVpp at every corner.
 
 ## Slow level recovery
 
-With the servo's first integrator (crossover 90 kHz), the load level was
-still 1% off its idle value 5.25 us after the burst at typical. The burst
-rectifies in the output units, so the servo's integrator is pushed off its
-operating point during the burst, and it takes the servo's own time
-constant to bring the fold current back.
+The burst rectifies in the output units and in the servo's input pair, so
+the servo's integrator is pushed off its operating point during the burst,
+and it takes the servo's own time constant (crossover 90 kHz) to bring the
+fold current back. The load level is back within 1% after 5.35 us at tt,
+4.25 us at slow_cold and 6.35 us at fast_hot, against the project's 5 us.
+Each way of making the servo faster cost another row:
 
-Halving the integrator capacitor raised the crossover to 180 kHz and cut
-the recovery to 3.5 us, but doubled the servo's noise voltage on the fold
-source's gate at 5 MHz and cost 0.2 dB of noise figure in the 50 ohm range.
-The servo's sense and reference resistors were doubled instead (200 ohm
-and 4.8 kohm), which doubles its gain without adding channel noise. The
-crossover is now 160 kHz with about 88 degrees of margin, the recovery
-3.9 to 4.3 us, and the noise figure within 0.01 dB of before.
+| change to the servo | recovery | what it cost |
+|---|---|---|
+| integrator halved (180 kHz) | 3.5 us at tt, 4.05 us at fast_hot | noise figure 0.2 dB higher, from the servo's noise on the fold source's gate |
+| sense and reference resistors doubled (160 kHz) | 3.8 to 4.3 us | THD at fast_hot -38.7 dBc and range settling 300 ns, from the larger swing at the sense node |
+| input pair current doubled | 3.8 to 4.3 us | thd_r200 at slow_cold -40.0 dBc, at the limit |
+| RC filter at the servo's inputs | no recovery within 18 us | |
+
+The first two were measured before the output window's redesign. The servo
+is kept as it was, and the row stays open. A servo that is held while the
+output is overloaded, rather than a faster one, is the way to close it.
 
 ## Transient stopping in Q1
 
-At fast_hot in the 200 ohm range the transient stopped on "timestep too
-small" in Q1 during the burst, where Q1 saturates hard. Self-heating off,
-a clamp on stage 1's output, a larger Newton iteration limit and trapezoidal
-integration did not help. The bench sets gmin to 1e-10 S, which leaks at
-most 0.1 nA across a junction at these levels, and then completes at every
-corner.
+With a 300 mV burst (about 0.42 Vpp at the pad), the transient at fast_hot
+in the 200 ohm range stopped on "timestep too small" in Q1 during the burst,
+where Q1 saturates hard. Self-heating off, a clamp on stage 1's output, a
+larger Newton iteration limit, trapezoidal integration, rshunt and a gmin
+of up to 1 nS did not help. The burst is now 200 mV, which still puts 0.28
+to 0.30 Vpp on the pad (more than five times full scale), and the bench
+raises gmin to 100 pS.
