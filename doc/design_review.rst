@@ -109,16 +109,18 @@ one controlled change in a scratch copy.
        slow_cold, because the cascode-gate replica's source has no headroom
        there (its current falls from 38 to 26 uA).
      - blocks thd_r200
-     - Vce window designed: at least 0.4 V at the slow_cold current peak,
-       at most 1.5 V everywhere. The replica's source keeps its current at
-       slow_cold, and Q3A gets its own gate level.
+     - 80 um LV cascodes on gate lines that follow the emitters at signal
+       frequencies (Q3A on its own line), fed from a replica whose 50 uA
+       source needs 0.13 V of headroom; least Vce during the tones 0.45 V
+       and largest 1.48 V over the three corners.
      - vce bench (vce_min_tone_v, project row at least 0.4 V; vce_max_v);
        thd bench at every corner (q3a_vce_min_CASE_v in its log)
    * - 15
      - The fold source MF leaves saturation at the top of F's swing and puts
        a -44.6 dBc second harmonic on X.
      - blocks THD at tt and fast_hot
-     - F budgeted against all its users (row 19).
+     - MF twice as wide, F about 0.6 V below VDD (row 19); MF keeps at
+       least 0.30 V, and THD is -43.4 dBc or better at every corner.
      - thd bench (mf_vsd_min_CASE_v in its log)
    * - 16
      - The loop bench gives no value at any corner: Newton fails from a
@@ -145,8 +147,10 @@ one controlled change in a scratch copy.
        cable-fed transducer at slow_cold, the amplifier locks into a 38 MHz
        oscillation that only power-down stops.
      - blocks the product
-     - Recovery from overload is a requirement. The switched capacitor of
-       row 17 removes the oscillation.
+     - Recovery from overload is a project row. The switched capacitor of
+       row 17 removes the oscillation. The level then takes 4.25 to 6.35 us
+       to return within 1%, set by the servo, and that row stays open with
+       its attempts.
      - overload bench at every corner, both transducer sources (project rows
        overload_recovery and overload_quiet)
    * - 19
@@ -154,22 +158,27 @@ one controlled change in a scratch copy.
        Q3A's Vce floor at its peak, M4 in saturation at D's peak in the
        200 ohm range, and MF with margin at F's top.
      - blocks thd_r200 at slow_cold
-     - M4 and MF widened, F held about 0.6 V below VDD.
+     - M4 four times and MF twice as wide, F held about 0.6 V below VDD;
+       M4 keeps 0.27 V at D's peak at slow_cold.
      - thd bench logs (Q3A least Vce, M4 and MF least source-drain voltage)
    * - 20
      - The headroom levers cannot bring the 50 ohm noise figure to 4 dB at
        fast_hot: about -8% of F - 1 at best, where -13% is needed.
      - likely misses nf_r50
-     - Spend power on the input stage's noise within 19.5 mW at typical;
-       three recorded attempts, then the row stays listed with its analysis.
+     - A fifth Q1, 15% more Q1 current and a larger load-gate filter
+       (4.26 dB at fast_hot, 19.4 mW at typical). Three recorded attempts
+       did not reach 4 dB within the other rows, so the row stays listed
+       with its analysis.
      - noise bench with per-device shares in its log; power bench
    * - 21
      - No row measures MOS voltages, and the LV NMOS cascodes (1.2 V devices)
        see up to 1.23 V drain-source in power-down at fast_hot.
      - risk to reliability
      - Every LV device's largest drain-source, gate-source and gate-drain
-       voltage is a figure of the vce bench with a project row at 1.32 V;
-       F is clamped below VDD in power-down.
+       voltage is a figure of the vce bench with a project row at 1.32 V.
+       The level shifter's input inverters became thick oxide. F still goes
+       to VDD in power-down, because a clamp would carry the fold source's
+       2.5 mA, and Q3A's cascodes see the same 1.2 V as the others.
      - vce bench (lv_vds_max_v, lv_vgs_max_v, lv_vgd_max_v) at every corner
        and at the crossings
    * - 22

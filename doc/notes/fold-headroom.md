@@ -30,14 +30,14 @@ point, from the kit's models). The loop bench must be rerun with them.
 
 ## Results
 
-From the thd bench on the schematic at 500 mVpp, least values over the last
-10 periods:
+From the thd bench on the schematic with the final cells at 500 mVpp, least
+values over the last 10 periods:
 
 | corner | thd_r50 | thd_r200 | MF drain-source | M4 drain-source (200 ohm) | Q3A Vce |
 |---|---|---|---|---|---|
-| tt | -46.8 dBc | -45.8 dBc | 0.33 V | 0.55 V | 0.52 V |
-| slow_cold | -47.4 dBc | -45.6 dBc | 0.35 V | 0.28 V | 0.47 V |
-| fast_hot | -43.5 dBc | -42.6 dBc | 0.30 V | 0.85 V | 0.52 V |
+| tt | -47.5 dBc | -46.5 dBc | 0.33 V | 0.55 V | 0.51 V |
+| slow_cold | -47.7 dBc | -45.8 dBc | 0.35 V | 0.27 V | 0.47 V |
+| fast_hot | -44.3 dBc | -43.4 dBc | 0.30 V | 0.85 V | 0.52 V |
 
 At slow_cold Q3A's cascodes keep 0.08 V drain-source at the peak, which is
 the edge of saturation for an 80 um device at 0.55 mA. fast_hot has the

@@ -30,7 +30,7 @@ fast_hot, and kept only where every other row still held.
 | 1: 0.6 V of degeneration on the stage 1 load and every IREF mirror, gate filter capacitor doubled | 3.74 dB | 4.19 dB | 18.3 mW | rejected: at the release after a ramp with PD high the LV gates of the mirrors reach 1.5 to 1.6 V |
 | 2: attempt 1 with a fifth Q1 and 15% more Q1 current | 3.67 dB | 4.12 dB | 19.2 mW | rejected for the same LV gate voltages |
 | 3: attempt 2 with every unit's emitter resistor four times the area (less 1/f noise) | 3.67 dB | 4.11 dB | 19.2 mW | no gain |
-| kept: a fifth Q1, 15% more Q1 current and the gate filter capacitor doubled, at 0.3 V of degeneration | NF_TT | NF_FH | POWER_TT | |
+| kept: a fifth Q1, 15% more Q1 current and the gate filter capacitor doubled, at 0.3 V of degeneration | 3.79 dB | 4.26 dB | 19.4 mW | |
 
 An earlier trial on the first circuit raised the fold source's degeneration
 by half and reached 3.92 dB at fast_hot, but it takes 0.1 V from MF's

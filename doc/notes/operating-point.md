@@ -50,8 +50,8 @@ file when either is outside its window, so the row fails.
 
 | level | window | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| drop across the stage 1 load (Q1's 2.9 mA in 205 ohm) | 0.3 to 0.9 V | LOAD_TT | LOAD_SC | LOAD_FH |
-| X (node `in`) | 0.6 to 1.1 V | 0.836 | 0.896 | 0.762 |
+| drop across the stage 1 load (Q1's 2.9 mA in 104 ohm) | 0.15 to 0.5 V | 0.297 | 0.324 | 0.270 |
+| X (node `in`) | 0.6 to 1.1 V | 0.839 | 0.899 | 0.763 |
 
 With the full seeds, every operating point of the s11, noise, loop and gain
 benches at the three corners, and of the gain bench's 60 mismatch samples,
