@@ -42,3 +42,4 @@ crossings: setup
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner fast_hot --at vdd=2.375 -j 4 --out build/crossings/ff_hot_low_supply | tee build/crossings/ff_hot_low_supply.log
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ss_passives_fast -j 4 --out build/crossings/ss_passives_fast | tee build/crossings/ss_passives_fast.log
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ff_passives_slow -j 4 --out build/crossings/ff_passives_slow | tee build/crossings/ff_passives_slow.log
+	$(PYTHON) tools/crossings_table.py --benches "$(CROSSING_BENCHES)" --config $(CROSSING_CONFIG)

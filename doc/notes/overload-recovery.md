@@ -48,3 +48,12 @@ larger Newton iteration limit, trapezoidal integration, rshunt and a gmin
 of up to 1 nS did not help. The burst is now 200 mV, which still puts 0.28
 to 0.30 Vpp on the pad (more than five times full scale), and the bench
 raises gmin to 100 pS.
+
+## The same servo at a PD release
+
+The servo also sets how fast the output settles after a release. With the
+faster servos above, the PD release settled in 5.0 to 6.6 us; with the
+servo as kept it takes 7.7 to 8.7 us at the three corners, and 10.58 us at
+the passives crossing (ss devices with res and cap at bcs) after a ramp with
+PD high, against the 10 us row. That crossing is not a corner that CI can
+run, so it stays listed in `signoff/pending`.
