@@ -20,21 +20,23 @@ without the resistor and at -0.02 V with it. In the settle bench's 2 us
 power-down X falls by only 50 mV, and the resistor makes no difference to
 the range settling there (87.1 ns at typical either way).
 
-Schematic results of the loop bench after the fix (worst margin over every
-crossing of each case, in degrees):
+Schematic results of the loop bench with the final cells, after the output
+stage was redesigned (worst margin over every crossing of each case, in
+degrees):
 
 | case | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 50 ohm reference | 94.8 | 68.9 | 92.5 |
-| 50 ohm range, IN open | 88.2 | 74.3 | 69.2 |
-| transducer behind 0.5 m | 77.0 | 82.7 | 71.4 |
-| transducer behind 1.0 m | 86.7 | 86.8 | 70.5 |
-| transducer behind 1.5 m | 85.5 | 83.2 | 71.2 |
-| 200 ohm reference | 96.7 | 96.8 | 85.3 |
-| 200 ohm range, IN open | 76.9 | 92.2 | 56.0 |
-| direct transducer | 125.9 | 71.7 | 108.1 |
-| bias loop | 89.5 | 89.2 | 89.8 |
+| 50 ohm reference | 80.5 | 53.3 | 86.6 |
+| 50 ohm range, IN open | 72.6 | 54.4 | 68.4 |
+| transducer behind 0.5 m | 68.9 | 57.0 | 67.4 |
+| transducer behind 1.0 m | 79.5 | 72.8 | 69.1 |
+| transducer behind 1.5 m | 78.4 | 72.3 | 70.6 |
+| 200 ohm reference | 91.1 | 90.0 | 79.6 |
+| 200 ohm range, IN open | 75.2 | 88.8 | 53.5 |
+| direct transducer | 122.0 | 52.8 | 108.1 |
+| bias loop | 89.2 | 88.8 | 89.5 |
 
-The worst S11 improved to -16.5, -15.1 and -16.6 dB in the 50 ohm range
+When the capacitor was added, the worst S11 improved to -16.5, -15.1 and
+-16.6 dB in the 50 ohm range
 (typical, slow_cold, fast_hot) and is unchanged in the 200 ohm range. The
 noise figure moved by under 0.01 dB.
