@@ -15,13 +15,40 @@ KOTAR is the receive amplifier of a wearable ultrasound patch chip on IHP SG13G2
 
 ## Results
 
-Schematic figures from `bash .ci/run` on RUN_DATE, which ran `signoff run signoff/kotar.toml` whole (RUN_MINUTES minutes on 8 cores). The layout is not drawn yet, so no figure is from an extracted netlist, and the model is not built, so none is from the model. The gain row is the range over 20 mismatch samples at each corner.
+Schematic figures from `bash .ci/run` on 24 December 2026, which ran `signoff run signoff/kotar.toml` whole (3.4 minutes on 8 cores, 17 CPU-minutes). The layout is not drawn yet, so no figure is from an extracted netlist, and the model is not built, so none is from the model. The gain row is the range over 20 mismatch samples at each corner.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| S11, 50 / 200 ohm range, 1 to 40 MHz | at most -10 dB | -19.3 / -18.2 | -17.0 / -16.3 | -18.8 / -18.1 | met, 6.3 dB to spare |
+| gain at 5 MHz, both ranges, over 20 mismatch samples | 18.5 to 21.5 dB | 19.82 to 20.03 | 19.11 to 19.31 | 20.60 to 20.80 | met, 0.6 dB to spare |
+| -3 dB bandwidth, 50 / 200 ohm range | at least 45 MHz | 83.9 / 83.4 | 325 / 302 | 64.9 / 65.0 | met, 19.9 MHz to spare |
+| noise figure at 5 MHz, 50 ohm | at most 4 dB (stretch 3) | 3.79 | 3.41 | 4.26 | missed at fast_hot, pending |
+| noise figure at 5 MHz, 200 ohm | at most 2.5 dB | 1.46 | 1.29 | 1.69 | met, 0.81 dB to spare |
+| THD at 500 mVpp, 50 ohm range | at most -40 dBc | -47.5 | -47.7 | -44.3 | met, 4.3 dB to spare |
+| THD at 500 mVpp, 200 ohm range | at most -40 dBc | -46.5 | -45.8 | -43.4 | met, 3.4 dB to spare |
+| phase margin, signal loop, 50 ohm range, worst of five source cases | at least 45 deg | 68.9 | 53.3 | 67.4 | met, 8.3 deg to spare |
+| phase margin, signal loop, 200 ohm range, worst of three source cases | at least 45 deg | 75.2 | 52.8 | 53.5 | met, 7.8 deg to spare |
+| phase margin, bias loop | at least 45 deg | 89.2 | 88.8 | 89.5 | met |
+| settling after the supply ramp | at most 20 us | 7.4 | 7.3 | 7.3 | met |
+| settling after PD release (also after a ramp with PD high) | at most 10 us | 8.1 | 8.7 | 7.7 | met, 1.3 us to spare |
+| largest Vce of any npn13G2 | at most 1.5 V | 1.45 | 1.48 | 1.41 | met, 0.02 V to spare |
+| power at typical | at most 20 mW | 19.36 | | | met |
+| echo gain, cable-fed / direct transducer | 18.5 to 21.5 dB | 19.94 / 19.94 | 19.23 / 19.23 | 20.72 / 20.72 | met |
+| range settling (stretch) | at most 200 ns | 85 | 85 | 86 | met |
+| model against transistors | at most 0.5 dB | | | | open (no model) |
+| least Vce while the 500 mVpp tones play (project row) | at least 0.4 V | 0.48 | 0.46 | 0.47 | met |
+| largest Vce at slow_cold with VDD at 2.625 V (project row) | at most 1.5 V | | 1.497 | | met |
+| largest drain-source / gate-source / gate-drain voltage of any LV device (project rows) | at most 1.32 V | 1.16 / 1.11 / 1.12 | 1.28 / 1.19 / 1.19 | 1.31 / 1.02 / 1.03 | met |
+| overload recovery, level within 1% and gain within 0.1 dB (project row) | at most 5 us | 5.35 | 4.25 | 6.35 | missed at tt and fast_hot, pending |
+| residual on the load after the overload (project row) | at most 1 mVpp | 0.007 | 0.018 | 0.017 | met |
+| supply current with PD high (project row) | at most 300 uA | 248 | 248 | 252 | met |
+| level shifter: MR gate after RANGE (project row) | at most 20 ns | 1.97 | 2.09 | 1.97 | met |
 
 The echo through both transducer models at typical, from the schematic (`make plots`): the load is a copy of the pad burst scaled by 9.94 and delayed 2.2 ns, with a fit residual of 0.19%, no clipping and no ringing after the burst.
 
 ![Echo at typical](doc/plots/main_tt.png)
+
+The shortest bench of each block was also run at the crossings of the specification's ranges, outside CI (`make crossings`, results in `doc/crossings.rst`). Every row holds there except the settling after a PD release at the passives crossing (ss devices with res and cap at bcs), 10.58 us, which is listed in `signoff/pending`.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. Today the run ends `SIGNOFF OPEN`: every item that fails, and every part not built yet, is in `signoff/pending` with its best figure and the reason, and CI prints that list.
 
