@@ -32,10 +32,11 @@ fast_hot, and kept only where every other row still held.
 | 3: attempt 2 with every unit's emitter resistor four times the area (less 1/f noise) | 3.67 dB | 4.11 dB | 19.2 mW | no gain |
 | kept: a fifth Q1, 15% more Q1 current and the gate filter capacitor doubled, at 0.3 V of degeneration | 3.79 dB | 4.26 dB | 19.4 mW | |
 
-An earlier trial on the first circuit raised the fold source's degeneration
-by half and reached 3.92 dB at fast_hot, but it takes 0.1 V from MF's
-source-drain voltage, which sets the THD at fast_hot (0.30 V least today),
-so it was not kept.
+On top of the kept cells, the fold source's degeneration raised by half
+(xrf 4.2 um, with the preset replica scaled to match) gave 3.66 dB at tt and
+4.10 dB at fast_hot, but it takes 0.08 V from MF's least source-drain voltage
+(0.23 V at fast_hot), and thd_r200 at fast_hot fell from -43.4 to -41.1 dBc.
+It still misses 4 dB, so it was not kept.
 
 ## What is left
 
