@@ -462,13 +462,6 @@ def settle(folder):
     return [("range_settle_ns", max(settles) * 1e9)], notes
 
 
-def pad_and_load(folder, stem, case):
-    """Read the time, pad and load columns of STEM_CASE.dat."""
-    path = folder / f"{stem}_{case}.dat"
-    _, data = read_wrdata(path, "time", 3, rows=10)
-    return (path, *data.T)
-
-
 def gain(folder):
     """Gain at 5 MHz and the -3 dB frequency above it from an AC sweep."""
     figures, notes = [], []
