@@ -1,4 +1,9 @@
 KOTAR input match
+* The leaves, for a configuration that lists only the core
+.include $ROOT/cells/kotar_gain.sp
+.include $ROOT/cells/kotar_output.sp
+.include $ROOT/cells/kotar_bias.sp
+.include $ROOT/cells/kotar_ctrl.sp
 .include $ROOT/cells/kotar.sp
 .include $ROOT/benches/fixture.inc
 

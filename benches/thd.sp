@@ -41,9 +41,18 @@ xdut in out iref range pd vdd dvdd vss kotar
 bcopyd dcopy 0 v = v(xdut.xloop.d) - v(vss)
 bcopym mcopy 0 v = v(xdut.xloop.xcore.m) - v(vss)
 vsenser1 dcopy r1copy 0
-xr1copy r1copy 0 0 rppd w=2u l=5.04u
+xr1copy1 r1copy r1copy_1 0 rppd w=2u l=0.615u
+xr1copy2 r1copy_1 r1copy_2 0 rppd w=2u l=0.615u
+xr1copy3 r1copy_2 r1copy_3 0 rppd w=2u l=0.615u
+xr1copy4 r1copy_3 r1copy_4 0 rppd w=2u l=0.615u
+xr1copy5 r1copy_4 r1copy_5 0 rppd w=2u l=0.615u
+xr1copy6 r1copy_5 0 0 rppd w=2u l=0.615u
 vsenser2a dcopy r2acopy 0
-xr2acopy r2acopy mcopy 0 rppd w=2u l=4.24u
+xr2acopy1 r2acopy r2acopy_1 0 rppd w=2u l=0.615u
+xr2acopy2 r2acopy_1 r2acopy_2 0 rppd w=2u l=0.615u
+xr2acopy3 r2acopy_2 r2acopy_3 0 rppd w=2u l=0.615u
+xr2acopy4 r2acopy_3 r2acopy_4 0 rppd w=2u l=0.615u
+xr2acopy5 r2acopy_4 mcopy 0 rppd w=2u l=0.615u
 
 .control
 set num_threads=1

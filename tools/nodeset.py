@@ -31,6 +31,12 @@ RANGE_AGREEMENT_V = 1e-3
 # logic pins are driven by the bench, so they are left to it.
 PINS = ("in", "out", "iref")
 
+# The core's nets that its schematic and its extracted netlist both name. Its
+# other inner nodes (series resistor joints, device internals) differ between
+# the two, so they get no seed.
+CORE = "xdut.xloop.xcore."
+CORE_NETS = ("c1", "m", "s", "t")
+
 # X must sit about one Vbe above E, or the transient did not start the amplifier
 X_WINDOW = (0.6, 1.1)
 
@@ -132,6 +138,8 @@ def settled_nodes(names, values, window):
         if not name.startswith("v(") or "#" in name:
             continue
         node = name[2:-1]
+        if node.startswith(CORE) and node[len(CORE):] not in CORE_NETS:
+            continue
         if node.startswith("xdut.") or node in PINS:
             trace = values[inside, column]
             drift = np.max(np.abs(trace - trace[-1]))

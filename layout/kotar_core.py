@@ -1,0 +1,440 @@
+"""KOTAR input core layout"""
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+PCELLS = ROOT / "build" / "gds" / "pcells"
+
+# layers (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PSD = (14, 0)
+GRID = 0.005
+TGO = (44, 0)
+SALBLOCK = (28, 0)
+EXTBLOCK = (111, 0)
+
+# cut size, space and enclosure for each via level (5 is TopVia1)
+CUT = {1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05),
+       4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42)}
+
+# devices, one PCell each
+DEVICES = {
+    "q1": ("npn13G2", {"Nx": 10}),
+    "rf": ("rppd", {"w": "10u", "l": "1.44u"}),
+    "unit": ("rppd", {"w": "2u", "l": "0.615u"}),
+    "rt": ("rppd", {"w": "8u", "l": "1.3u"}),
+    "rs": ("rhigh", {"w": "1u", "l": "73u"}),
+    "cap": ("cmim", {"w": "60u", "l": "60u"}),
+    "m2": ("nmosHV", {"w": "200u", "l": "0.45u", "ng": "20"}),
+    "sw": ("nmosHV", {"w": "80u", "l": "0.45u", "ng": "16"}),
+}
+
+# divider array, positions 1 to 45 between dummies at 0 and 46
+UNIT_PITCH = 2.6
+R1_POSITIONS = [5, 13, 19, 27, 33, 41]
+R2A_POSITIONS = [9, 16, 23, 30, 37]
+R2B_POSITIONS = [p for p in range(1, 46) if p not in R1_POSITIONS + R2A_POSITIONS]
+
+lib = gdstk.Library("kotar", unit=1e-6, precision=1e-9)
+top = lib.new_cell("kotar_core")
+CUTS = {level: set() for level in VIA}
+
+
+def pcell(key):
+    """Draw one kit PCell through KLayout's Python, or reuse the one drawn before."""
+    name, params = DEVICES[key]
+    path = PCELLS / f"{key}.gds"
+    stamp = PCELLS / f"{key}.json"
+    if not path.exists() or not stamp.exists() or json.loads(stamp.read_text()) != [name, params]:
+        python = os.environ.get("PYTHON_EXE", "python3")
+        subprocess.run([python, str(ROOT / "layout" / "pcell.py"), name, json.dumps(params), str(path)],
+                       check=True)
+        stamp.write_text(json.dumps([name, params]))
+    source = gdstk.read_gds(str(path))
+    cell = source.top_level()[0]
+    cell.name = f"kotar_core_{key}"
+    for dependency in cell.dependencies(True):
+        dependency.name = f"kotar_core_{key}_{dependency.name}"
+        lib.add(dependency)
+    lib.add(cell)
+    return cell
+
+
+def place(cell, x, y, rotation=0.0, mirror=False):
+    top.add(gdstk.Reference(cell, (x, y), rotation=rotation, x_reflection=mirror))
+
+
+def box(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def positions(low, high, size, space):
+    """Cut origins along one axis: on the global pitch where two or more fit, else centred."""
+    pitch = size + space
+    first = math.ceil((low - 1e-9) / pitch)
+    last = math.floor((high - size + 1e-9) / pitch)
+    if last - first >= 1:
+        return [round(k * pitch, 3) for k in range(first, last + 1)]
+    if high - low >= size - 1e-9:
+        return [snap((low + high - size) / 2)]
+    return []
+
+
+def cuts(level, x0, y0, x1, y1):
+    """Fill a rectangle with via cuts, keeping the enclosure of both metals."""
+    size, space, margin = CUT[level]
+    xs = positions(x0 + margin, x1 - margin, size, space)
+    ys = positions(y0 + margin, y1 - margin, size, space)
+    if not xs or not ys:
+        raise ValueError(f"no room for a via{level} cut in {x0, y0, x1, y1}")
+    for x in xs:
+        for y in ys:
+            CUTS[level].add((x, y))
+    return len(xs) * len(ys)
+
+
+def draw_cuts():
+    """Draw every cut once; cuts from overlapping requests share the global pitch."""
+    for level, origins in CUTS.items():
+        size, space, _ = CUT[level]
+        ordered = sorted(origins)
+        for (xa, ya), (xb, yb) in zip(ordered, ordered[1:]):
+            if xa == xb and 0 < yb - ya < size + space - 1e-6:
+                raise ValueError(f"via{level} cuts too close at {xa}, {ya}")
+        for x, y in ordered:
+            box(VIA[level], x, y, x + size, y + size)
+
+
+def stack(x0, y0, x1, y1, low, high):
+    """Metal on every level from low to high over one rectangle, with full via arrays."""
+    count = {}
+    for level in range(low, high + 1):
+        box(METAL[level], x0, y0, x1, y1)
+    for level in range(low, high):
+        count[level] = cuts(level, x0, y0, x1, y1)
+    return count
+
+
+def pin(level, name, x0, y0, x1, y1):
+    box(PIN[level], x0, y0, x1, y1)
+    top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=PIN[level][0],
+                        texttype=PIN[level][1]))
+
+
+def ptap(x0, y0, x1, y1):
+    """Substrate tie strip on Metal1."""
+    box(ACTIV, x0, y0, x1, y1)
+    box(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    box(METAL[1], x0, y0, x1, y1)
+    pitch = 0.16 + 0.2
+    n = int((x1 - x0 - 0.14 + 0.2) / pitch)
+    m = int((y1 - y0 - 0.14 + 0.2) / pitch)
+    left = (x0 + x1 - (n * pitch - 0.2)) / 2
+    bottom = (y0 + y1 - (m * pitch - 0.2)) / 2
+    for i in range(n):
+        for j in range(m):
+            box(CONT, left + i * pitch, bottom + j * pitch, left + i * pitch + 0.16, bottom + j * pitch + 0.16)
+
+
+def nmos_hv(cell, x, y, ng, finger, bottom_height, top_height, gate_reach):
+    """Place an HV nMOS, join its even strips below and odd strips above on Metal2
+    and its gates on a poly bar above, ending on a Metal1 bar that runs gate_reach
+    beyond the last strip (to the left where negative)."""
+    place(cell, x, y)
+    strips = [x + 0.07 + 0.83 * k + 0.08 for k in range(ng + 1)]
+    low, high = y + 0.1, y + finger - 0.05
+
+    # even strips to the lower plate, odd to the upper
+    for k, centre in enumerate(strips):
+        if k % 2 == 0:
+            y0, y1 = low, y + bottom_height
+        else:
+            y0, y1 = y + finger - top_height, high
+        box(METAL[1], centre - 0.145, y0, centre + 0.145, y1)
+        cuts(1, centre - 0.145, y0, centre + 0.145, y1)
+    left, right = strips[0] - 0.25, strips[-1] + 0.25
+    lower = (left, y + bottom_height)
+    upper = (left, y + finger - top_height)
+
+    # gate bar above the channel, inside thick oxide
+    gates = [x + 0.34 + 0.83 * k for k in range(ng)]
+    box(GATPOLY, gates[0], y + finger + 0.18, gates[-1] + 0.45, y + finger + 0.58)
+    for g in gates:
+        box(CONT, g + 0.145, y + finger + 0.30, g + 0.305, y + finger + 0.46)
+    end = right + gate_reach if gate_reach > 0 else left + gate_reach
+    box(METAL[1], min(gates[0] + 0.1, end), y + finger + 0.25, max(gates[-1] + 0.35, end),
+        y + finger + 0.51)
+    box(TGO, x - 0.27, y - 0.52, x + 0.83 * ng + 0.57, y + finger + 0.92)
+    return left, right, lower, upper, (end, y + finger + 0.25, y + finger + 0.51)
+
+
+def opposite(side):
+    return "top" if side == "bottom" else "bottom"
+
+
+def divider_wiring():
+    """Series links and end terminals of R1, R2a and R2b in the array."""
+    links, ends = [], []
+    for name, positions, side, first, last in (
+            ("r1", R1_POSITIONS, "bottom", "vss", "d"),
+            ("r2a", R2A_POSITIONS, "bottom", "d", "m"),
+            ("r2b", R2B_POSITIONS, "top", "m", "x")):
+        ends.append((first, positions[0], side))
+        for k in range(len(positions) - 1):
+            side = opposite(side)
+            links.append((f"{name}_{k + 1}", side, positions[k], positions[k + 1]))
+        ends.append((last, positions[-1], opposite(side)))
+    return links, ends
+
+
+def assign_tracks(spans):
+    """Give each span (net, low, high) the lowest track whose last span ends before it."""
+    last_high, level = [], {}
+    for net, low, high in sorted(spans, key=lambda span: span[1]):
+        for k, end in enumerate(last_high):
+            if end < low:
+                last_high[k] = high
+                level[net] = k
+                break
+        else:
+            level[net] = len(last_high)
+            last_high.append(high)
+    return level
+
+
+def build():
+    q1, rf, unit = pcell("q1"), pcell("rf"), pcell("unit")
+    rt, rs, cap = pcell("rt"), pcell("rs"), pcell("cap")
+    m2, switch = pcell("m2"), pcell("sw")
+    centre = 66.325
+
+    # VSS bus with its substrate ties, and the VSS trunk at the left edge
+    stack(0, 0, 129, 4.4, 1, 3)
+    ptap(1, 0.8, 128, 1.6)
+    pin(3, "vss", 0.5, 2.5, 3.0, 4.0)
+
+    # Rf, four units about the centre, VSS below and E above
+    rf_y = 8.0
+    for offset in (-22.25, -10.75, 0.75, 12.25):
+        x = centre + offset
+        place(rf, x, rf_y)
+        box(METAL[1], x + 0.02, 4.0, x + 9.98, rf_y - 0.13)
+        stack(x + 0.02, 4.0, x + 9.98, rf_y - 0.5, 1, 3)
+        box(METAL[1], x + 0.02, rf_y + 1.57, x + 9.98, 13.0)
+        stack(x + 0.02, rf_y + 1.95, x + 9.98, 13.0, 1, 3)
+
+    # E strap over the Rf heads
+    stack(10, rf_y + 1.95, 123, 14.3, 2, 3)
+    pin(3, "e", centre - 2, 12.0, centre + 2, 14.0)
+
+    # Q1 row, bases below on the X strap, collectors above on the C1 strap
+    q1_y = 19.5
+    for i in range(5):
+        x = 10 + 24 * i
+        place(q1, x, q1_y)
+        stack(x - 0.925, q1_y - 0.785, x + 17.575, q1_y + 0.77, 2, 3)
+        stack(x + 5.3, 14.3, x + 11.3, q1_y - 0.785, 2, 3)
+        for a, b in ((-0.5, 0.7), (8.0, 9.0), (16.0, 17.2)):
+            box(METAL[1], x + a, 15.9, x + b, q1_y - 1.02)
+            box(METAL[1], x + a, q1_y + 1.02, x + b, 24.0)
+    box(METAL[1], 8, 14.6, 134, 15.9)
+    stack(8, 24.0, 124, 25.6, 1, 2)
+
+    # cascode M2 over the centre of the row
+    m2_x, m2_y = centre - 8.45, 27.8
+    left, right, lower, upper, gate = nmos_hv(m2, m2_x, m2_y, 20, 10, 3.0, 3.5, 2.0)
+    box(METAL[2], left, 24.0, right, lower[1] + 0.05)
+    box(METAL[2], left, upper[1] - 0.05, right, m2_y + 11.8)
+    pin(2, "c2", left + 2, m2_y + 10.5, right - 2, m2_y + 11.5)
+    box(METAL[1], gate[0] - 1.4, gate[1] - 0.15, gate[0], gate[1] + 0.85)
+    stack(gate[0] - 1.4, gate[1] - 0.15, gate[0], gate[1] + 0.85, 1, 2)
+    pin(2, "vg2", gate[0] - 1.3, gate[1], gate[0] - 0.1, gate[1] + 0.7)
+
+    # substrate ties between the cascode and the divider, both tied to the trunk
+    ptap(6, 40.8, 127, 41.6)
+    stack(0, 40.8, 6, 41.6, 1, 4)
+    stack(0, 0, 3, 4.4, 1, 4)
+
+    # divider array, adjacent units linked on Metal1, others on Metal3 tracks
+    links, ends = divider_wiring()
+    x0 = centre - 23 * UNIT_PITCH - 1.0
+    spans = {"top": [], "bottom": []}
+    for net, side, a, b in links:
+        if b - a == 1:
+            spans[side].append((net, a, b, "metal1"))
+        else:
+            spans[side].append((net, a, b, "track"))
+    ends_at = {}
+    for net, p, side in ends:
+        ends_at.setdefault((net, side), []).append(p)
+    bottom_levels = assign_tracks([(n, a, b) for n, a, b, kind in spans["bottom"] if kind == "track"]
+                                  + [("d", min(ends_at["d", "bottom"]), max(ends_at["d", "bottom"]))])
+    top_levels = assign_tracks([(n, a, b) for n, a, b, kind in spans["top"] if kind == "track"])
+    top_levels["m"] = max(top_levels.values(), default=-1) + 1
+    top_levels["x"] = top_levels["m"] + 1
+    bottom_count = max(bottom_levels.values()) + 1
+    array_y = 42.6 + bottom_count + 1.0
+
+    def track_y(side, level):
+        return 42.6 + level if side == "bottom" else array_y + 1.945 + level
+
+    def head(p, side):
+        centre_x = x0 + p * UNIT_PITCH + 1.0
+        if side == "bottom":
+            return centre_x, array_y - 0.43, array_y - 0.13
+        return centre_x, array_y + 0.745, array_y + 1.045
+
+    def stub(p, side, y_end):
+        cx, h0, h1 = head(p, side)
+        cuts(1, cx - 0.25, h0, cx + 0.25, h1)
+        box(METAL[2], cx - 0.25, min(h0, y_end), cx + 0.25, max(h1, y_end))
+
+    def track(net, side, a, b, level):
+        y = track_y(side, level)
+        for p in (a, b):
+            stub(p, side, y + 0.5 if side == "top" else y)
+            cx = x0 + p * UNIT_PITCH + 1.0
+            cuts(2, cx - 0.25, y, cx + 0.25, y + 0.5)
+        box(METAL[3], x0 + a * UNIT_PITCH + 0.75, y, x0 + b * UNIT_PITCH + 1.25, y + 0.5)
+        return y
+
+    for p in range(47):
+        place(unit, x0 + p * UNIT_PITCH, array_y)
+
+    # Close the implant and salicide gaps between units, which are narrower than their spacing rules
+    array_left, array_right = x0 - 0.2, x0 + 46 * UNIT_PITCH + 2.2
+    box(PSD, array_left, array_y - 0.61, array_right, array_y + 1.225)
+    box(EXTBLOCK, array_left, array_y - 0.61, array_right, array_y + 1.225)
+    box(SALBLOCK, array_left, array_y, array_right, array_y + 0.615)
+    for side in ("top", "bottom"):
+        levels = top_levels if side == "top" else bottom_levels
+        for net, a, b, kind in spans[side]:
+            if kind == "metal1":
+                _, h0, h1 = head(a, side)
+                box(METAL[1], x0 + a * UNIT_PITCH + 0.02, h0, x0 + b * UNIT_PITCH + 1.98, h1)
+            else:
+                track(net, side, a, b, levels[net])
+    d_y = track("d", "bottom", min(ends_at["d", "bottom"]), max(ends_at["d", "bottom"]), bottom_levels["d"])
+    pin(3, "d", x0 + 30, d_y, x0 + 31, d_y + 0.5)
+    m_y = track("m", "top", min(ends_at["m", "top"]), max(ends_at["m", "top"]), top_levels["m"])
+    stub(ends_at["vss", "bottom"][0], "bottom", 40.8)
+    cx = x0 + ends_at["vss", "bottom"][0] * UNIT_PITCH + 1.0
+    cuts(1, cx - 0.25, 40.9, cx + 0.25, 41.5)
+
+    # dummies, both ends on the substrate ties
+    top_head = array_y + 1.045
+    for p, bar in ((0, -1.0), (46, 2.4)):
+        ux = x0 + p * UNIT_PITCH
+        box(METAL[1], ux + bar, 40.8, ux + bar + 0.6, top_head)
+        box(METAL[1], min(ux + bar, ux + 0.02), array_y - 0.43, max(ux + bar + 0.6, ux + 1.98), array_y - 0.13)
+        box(METAL[1], min(ux + bar, ux + 0.02), array_y + 0.745, max(ux + bar + 0.6, ux + 1.98), top_head)
+
+    # X from the last R2b unit to the trunk at the right edge
+    x_p = ends_at["x", "top"][0]
+    x_y = track_y("top", top_levels["x"])
+    stub(x_p, "top", x_y + 0.5)
+    cx = x0 + x_p * UNIT_PITCH + 1.0
+    cuts(2, cx - 0.25, x_y, cx + 0.25, x_y + 0.5)
+    box(METAL[3], cx - 0.25, x_y, 134, x_y + 0.5)
+
+    # range switch MR from M to X, and the capacitor switch beside it
+    switch_y = x_y + 2.0
+    left, right, lower, upper, mr_gate = nmos_hv(switch, 60.0, switch_y, 16, 5, 1.5, 1.5, 4.0)
+    box(METAL[2], left, m_y, right, lower[1] + 0.05)
+    cuts(2, left, m_y, right, m_y + 0.5)
+    box(METAL[2], left, upper[1] - 0.05, right, switch_y + 6.3)
+    box(METAL[3], left, switch_y + 5.3, 134, switch_y + 6.3)
+    cuts(2, left, switch_y + 5.3, right, switch_y + 6.3)
+    left, right, lower, upper, ms_gate = nmos_hv(switch, 84.0, switch_y, 16, 5, 1.5, 1.5, -4.0)
+    box(METAL[1], mr_gate[0] - 0.5, mr_gate[1], ms_gate[0] + 0.5, mr_gate[2])
+    pin(1, "mrg", mr_gate[0], mr_gate[1], ms_gate[0], mr_gate[2])
+
+    # plate S of the switched capacitors rises on Metal5 from the switch
+    riser = (99.0, 102.0)
+    box(METAL[2], left, switch_y, riser[1], lower[1] + 0.05)
+    stack(riser[0], switch_y, riser[1], lower[1] + 0.05, 2, 5)
+
+    # substrate ties above the switches, with the switch to VSS
+    ties_y = switch_y + 7.5
+    ptap(6, ties_y, 127, ties_y + 0.8)
+    stack(0, ties_y, 6, ties_y + 0.8, 1, 4)
+    box(METAL[2], left, upper[1] - 0.05, right, ties_y + 0.8)
+    cuts(1, left, ties_y, right, ties_y + 0.8)
+
+    # X rail to the termination resistor
+    rail_y = ties_y + 2.0
+    box(METAL[3], 10.02, rail_y, 134, rail_y + 1.0)
+
+    # plate bleed, horizontal, S at its right end and VSS at its left
+    bleed_y = rail_y + 2.5
+    bleed_x = 101.0
+    place(rs, bleed_x, bleed_y, rotation=math.pi / 2)
+    box(METAL[1], bleed_x + 0.15, bleed_y + 0.02, bleed_x + 1.4, bleed_y + 0.98)
+    stack(bleed_x + 0.4, bleed_y, bleed_x + 1.8, bleed_y + 1.0, 1, 5)
+    box(METAL[5], riser[0], switch_y, riser[1], bleed_y + 1.0)
+    box(METAL[1], bleed_x - 74.4, bleed_y + 0.02, bleed_x - 73.15, bleed_y + 0.98)
+    box(METAL[1], bleed_x - 74.4, ties_y, bleed_x - 73.8, bleed_y + 0.98)
+
+    # termination resistor, X below and T above
+    place(rt, 10.0, bleed_y)
+    box(METAL[1], 10.02, rail_y, 17.98, bleed_y - 0.13)
+    stack(10.02, rail_y, 17.98, rail_y + 1.0, 1, 3)
+    box(METAL[1], 10.02, bleed_y + 1.43, 17.98, bleed_y + 4.0)
+    stack(10.02, bleed_y + 2.0, 17.98, bleed_y + 4.0, 1, 6)
+
+    # capacitors: termination at the lower left, the three switched ones joined
+    cap_y = bleed_y + 6.0
+    for x, y in ((2.0, cap_y), (64.0, cap_y), (2.0, cap_y + 62), (64.0, cap_y + 62)):
+        place(cap, x, y)
+    box(METAL[6], 10.02, bleed_y + 2.0, 17.98, cap_y + 5.0)
+    box(METAL[5], riser[0], bleed_y, riser[1], cap_y)
+    box(METAL[5], 74.0, cap_y + 60.0, 114.0, cap_y + 62.0)
+    box(METAL[5], 62.0, cap_y + 72.0, 64.0, cap_y + 112.0)
+    box(METAL[6], 74.0, cap_y + 59.0, 114.0, cap_y + 63.0)
+    box(METAL[6], 61.0, cap_y + 72.0, 65.0, cap_y + 112.0)
+
+    # X trunk at the right edge, from the base strap to the capacitors
+    box(METAL[4], 131.0, 14.6, 134.0, cap_y + 10.0)
+    stack(131.0, 14.6, 134.0, 15.9, 1, 4)
+    for y0, y1 in ((x_y, x_y + 0.5), (switch_y + 5.3, switch_y + 6.3), (rail_y, rail_y + 1.0)):
+        cuts(3, 131.0, y0, 134.0, y1)
+    stack(131.0, cap_y + 5.0, 134.0, cap_y + 10.0, 4, 6)
+    box(METAL[6], 123.0, cap_y + 5.0, 134.0, cap_y + 10.0)
+    pin(4, "x", 131.5, 20.0, 133.5, 22.0)
+
+    # VSS trunk at the left edge, up to the termination capacitor
+    box(METAL[4], 0, 0, 3.0, cap_y + 60.0)
+    cuts(4, 1.4, cap_y, 3.0, cap_y + 60.0)
+    return locals()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "kotar_core.gds"))
+    args = parser.parse_args()
+    PCELLS.mkdir(parents=True, exist_ok=True)
+    build()
+    draw_cuts()
+    lib.write_gds(args.out)
+    print(f"kotar_core: wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
