@@ -5,7 +5,7 @@ CONFIG := signoff/kotar.toml
 .PHONY: setup main test unit signoff tables plots nodeset crossings
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk klayout
 
 # echo burst through both transducer models at typical
 main: setup

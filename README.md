@@ -131,3 +131,33 @@ Every bench is a plain ngspice deck in `benches/`. Each places a 1 nH bond wire 
 The project's own rows beside the specification's: the least Vce during the tones (at least 0.4 V), every LV device's voltages (at most 1.32 V, the 1.2 V thin oxide of the SG13G2 Process Specification, section 1, plus the 10% that DVDD's range allows), overload recovery (at most 5 us, so the blind zone after the transmit pulse stays under 4 mm of tissue) and the quiet after it (at most 1 mVpp), the level shifters and the PD current.
 
 The measurement code in `kotar/` (THD, noise figure and noise shares, return ratio and phase margin, settling, Vce and device voltages, echo gain, AC gain and bandwidth, overload recovery) has its own tests in `tests/`.
+
+## Layout rules
+
+`layout/rules.py` measures two of the kit's rules on a drawn GDS and prints each as a count of violations for the sign-off. The cell is flattened first, so the kit's PCells inside it are checked with it. Without `--cell`, the file's only top cell is checked.
+
+```
+python3 layout/rules.py build/gds/kotar_core.gds --cell kotar_core
+```
+
+| figure | counts |
+|---|---|
+| lu_b_violations | N+ areas in PWell with any part farther than 20 um from every substrate tie |
+| wide_metal_metal1_violations to wide_metal_topmetal2_violations | wide-metal spacing violations on one layer |
+| wide_metal_violations | wide-metal spacing violations on all layers |
+
+LU.b is taken from the SG13G2 Layout Rules, section 7.2.2. The layers are derived as the kit's KLayout deck derives them. PWell is the cell's extent less NWell and PWell:block, N+ active is Activ not covered by pSD or nSD:block, and a substrate tie is Activ under pSD in PWell. The distance is Euclidean. Note that the kit's deck flags only an N+ area with no part within reach of a tie, whereas this script flags one with any part out of reach, as the rule is written.
+
+The wide-metal rules are read on the drawing layers only:
+
+| rule | layer | line wider than | parallel run more than | least space |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 um | 1.0 um | 0.22 um |
+| M1.f | Metal1 | 10.0 um | 10.0 um | 0.60 um |
+| Mn.e | Metal2 to Metal5 | 0.39 um | 1.0 um | 0.24 um |
+| Mn.f | Metal2 to Metal5 | 10.0 um | 10.0 um | 0.60 um |
+| TM2.bR | TopMetal2, outside IND | 5.0 um | 50.0 um | 5.00 um |
+
+A wide line is what survives when the layer is shrunk and regrown by half the width, and the run is the length over which the two facing edges overlap. Every violation is a merged marker area, so a gap between two wide lines counts once, and so does a gap that breaks both the .e and the .f rule. Wide lines are also checked against each other, because the kit's deck misses two wide lines side by side.
+
+The script exits with status 1 and prints no figure when the file is missing or cannot be read, when it holds no top cell or not the one named, or when the cell has no Activ or no Metal1 shapes. Its tests, in `tests/test_rules.py`, build their GDS cases with `tests/cases/rules_cases.py` in pytest's temporary folder and run with `make unit`.
