@@ -228,7 +228,7 @@ def build():
     # VSS bus with its substrate ties, and the VSS trunk at the left edge
     stack(0, 0, 129, 4.4, 1, 3)
     ptap(1, 0.8, 128, 1.6)
-    pin(3, "vss", 0.5, 2.5, 3.0, 4.0)
+    pin(3, "vss", centre - 2, 2.5, centre + 2, 4.0)
 
     # Rf, four units about the centre, VSS below and E above
     rf_y = 8.0
@@ -269,6 +269,7 @@ def build():
 
     # substrate ties between the cascode and the divider, both tied to the trunk
     ptap(6, 40.8, 127, 41.6)
+    box(METAL[1], 127, 40.8, 129, 41.6)
     stack(0, 40.8, 6, 41.6, 1, 4)
     stack(0, 0, 3, 4.4, 1, 4)
 
