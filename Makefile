@@ -1,42 +1,52 @@
 # KOTAR
 PYTHON ?= python3
 CONFIG := signoff/kotar.toml
+CORE_CONFIG := signoff/kotar_core.toml
 
-.PHONY: setup main test unit signoff tables plots nodeset crossings
+.PHONY: setup main test unit layout signoff tables plots nodeset crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk klayout
 
 # echo burst through both transducer models at typical
-main: setup
+main: setup layout
 	signoff sim $(CONFIG) main --corner tt
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# input core drawn from the kit's PCells (build/gds, never committed)
+layout: setup
+	$(PYTHON) layout/kotar_core.py
 
-test: setup unit signoff
+# both configurations run whole, even after a failure of the first
+signoff: layout
+	@status=0; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+test: setup unit layout signoff
 
 tables:
 	$(PYTHON) tools/device_table.py --out doc/tables/npn13g2_ft_rb.csv
 
 # operating-point seeds of the AC benches, rerun after every circuit change
-nodeset: setup
+nodeset: setup layout
 	$(PYTHON) tools/nodeset.py
 
 # datasheet plot of the echo at typical
-plots: setup
+plots: setup layout
 	signoff sim $(CONFIG) main --corner tt
 	$(PYTHON) tools/plot_main.py build/signoff/kotar.sim.main/spec/main/tt --out doc/plots/main_tt.png
+	$(PYTHON) tools/layout_png.py build/gds/kotar_core.gds --out doc/plots/kotar_core_layout.png --width 700 --height 950
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := s11 gain thd vce startup loop ctrl
 CROSSING_CONFIG := benches/crossings.toml
-crossings: setup
+crossings: setup layout
 	mkdir -p build/crossings
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner slow_cold --at vdd=2.625 -j 4 --out build/crossings/ss_cold_high_supply | tee build/crossings/ss_cold_high_supply.log
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner fast_hot --at vdd=2.375 -j 4 --out build/crossings/ff_hot_low_supply | tee build/crossings/ff_hot_low_supply.log

@@ -226,22 +226,25 @@ def build():
     centre = 66.325
 
     # VSS bus with its substrate ties, and the VSS trunk at the left edge
-    stack(0, 0, 129, 4.4, 1, 3)
+    stack(0, 0, 129, 4.4, 1, 4)
     ptap(1, 0.8, 128, 1.6)
     pin(3, "vss", centre - 2, 2.5, centre + 2, 4.0)
 
     # Rf, four units about the centre, VSS below and E above
+    # Rf is 11.1 ohm, so both heads get wide metal and full via arrays.
     rf_y = 8.0
     for offset in (-22.25, -10.75, 0.75, 12.25):
         x = centre + offset
         place(rf, x, rf_y)
         box(METAL[1], x + 0.02, 4.0, x + 9.98, rf_y - 0.13)
-        stack(x + 0.02, 4.0, x + 9.98, rf_y - 0.5, 1, 3)
-        box(METAL[1], x + 0.02, rf_y + 1.57, x + 9.98, 13.0)
-        stack(x + 0.02, rf_y + 1.95, x + 9.98, 13.0, 1, 3)
+        vss_cuts = stack(x + 0.02, 4.0, x + 9.98, rf_y - 0.5, 1, 3)
+        box(METAL[1], x + 0.02, rf_y + 1.57, x + 9.98, 14.0)
+        e_cuts = stack(x + 0.02, rf_y + 1.95, x + 9.98, 14.0, 1, 3)
+    print(f"kotar_core: each Rf unit has {e_cuts.get(1, 0)} Via1 cuts on its E side and "
+          f"{vss_cuts.get(1, 0)} on its VSS side")
 
     # E strap over the Rf heads
-    stack(10, rf_y + 1.95, 123, 14.3, 2, 3)
+    stack(10, rf_y + 1.95, 123, 14.3, 2, 4)
     pin(3, "e", centre - 2, 12.0, centre + 2, 14.0)
 
     # Q1 row, bases below on the X strap, collectors above on the C1 strap

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -161,7 +162,19 @@ def parse(argv):
     parser = argparse.ArgumentParser(description="Count LU.b and wide-metal spacing violations in a GDS cell.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--netlist", help="extracted netlist that must hold the cell as a subcircuit")
     return parser.parse_args(argv)
+
+
+def check_netlist(path, cell):
+    """Fail unless the netlist defines the cell, so the figures belong to the layout that was extracted."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise RuleError(f"cannot read the netlist {path}: {error.strerror}") from None
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
+    if not pattern.search(text):
+        raise RuleError(f"the netlist {path} has no subcircuit {cell}")
 
 
 def main(argv=None):
@@ -169,6 +182,9 @@ def main(argv=None):
     try:
         progress(f"reading {args.gds}")
         layout, top = load(args.gds, args.cell)
+        if args.netlist:
+            progress(f"checking that {args.netlist} holds {top.name}")
+            check_netlist(args.netlist, top.name)
 
         progress(f"flattening {top.name}")
         regions = flatten(layout, top)

@@ -199,3 +199,24 @@ def test_unusable(tmp_path, make):
     assert code != 0
     assert not figures
     assert "error" in errors
+
+
+# extracted netlist
+
+def test_netlist_with_cell(tmp_path):
+    path = cases.beside(tmp_path, "netlist", "metal1", 0.31, 1.1, 0.22, 0.2)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* extracted\n.SUBCKT {cases.TOP} a b\nR1 a b 1k\n.ends\n")
+    expect(counts(path, "--netlist", str(netlist)))
+
+
+@pytest.mark.parametrize("text", [None, "* extracted\n.subckt other a b\n.ends\n", "\x00\x01garbled"],
+                         ids=["missing", "other_cell", "garbled"])
+def test_netlist_unusable(tmp_path, text):
+    path = cases.beside(tmp_path, "netlist", "metal1", 0.31, 1.1, 0.22, 0.2)
+    netlist = tmp_path / "cells.spice"
+    if text is not None:
+        netlist.write_text(text)
+    code, figures, errors = run(path, "--netlist", str(netlist))
+    assert code != 0 and not figures
+    assert "netlist" in errors
