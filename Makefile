@@ -33,7 +33,7 @@ test: setup unit layout signoff
 tables:
 	$(PYTHON) tools/device_table.py --out doc/tables/npn13g2_ft_rb.csv
 
-# operating-point seeds of the AC benches, rerun after every circuit change
+# operating-point seeds of the AC benches, rerun after every change to a cell or the layout
 nodeset: setup layout
 	$(PYTHON) tools/nodeset.py
 

@@ -6,7 +6,8 @@ xout bl e d out sense vgc vpfl vgm4 pdbh vdd vss kotar_output
 xbias iref sense bs vpl vn2 vg2 vgc vgm4 vpfs pdh pdbh vdd vss kotar_bias
 xctrl range pd mrg pdh pdbh dvdd vdd vss kotar_ctrl
 
-* estimated wire loads
+* estimated loads of the runs between blocks
+* The core's own wiring comes from its extracted layout, so none is estimated here.
 cwin in vss 60f
 cwe e vss 80f
 cwd d vss 40f

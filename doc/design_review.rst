@@ -10,7 +10,8 @@ come from the first circuit: its netlists and the waveforms of every bench at
 every corner were read, the noise was broken down by device, independent decks
 were run against it, and slips were planted in a copy of the measurement code
 to see which ones its tests missed. Each suspected cause was then confirmed by
-one controlled change in a scratch copy.
+one controlled change in a scratch copy. Rows 23 to 26 come from drawing
+the core, its DRC, its LVS and the benches on its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +190,33 @@ one controlled change in a scratch copy.
      - 100 kohm from the plate to VSS.
      - settle bench, with a power-down in the 200 ohm range before the last
        change to the 50 ohm range
+   * - 23
+     - The first drawing had the core's VSS pin at the left end of the VSS
+       bus, 55 um from Rf. The bus then added about 0.4 ohm (3.6%) in series
+       with Rf, which a capacitance-only extraction never simulates.
+     - gain and match error of about 0.3 dB
+     - E and VSS pins at the centre of the strap and the bus, straight over
+       and under the four units, Metal4 on both, 160 Via1 cuts on each E
+       head: 0.069 ohm (0.62%), 0.78% with high-end vias.
+     - hand calculation from the drawn widths, lengths and cut counts in the
+       note on Rf's wiring; the layout script prints the cut counts
+   * - 24
+     - The right dummy of the divider array was tied only to itself. LVS drops
+       a shorted dummy, so the match passed, but its node floated and the
+       operating point at slow_cold failed on a singular matrix.
+     - blocks every bench at slow_cold
+     - The lower substrate-tie strip runs under the dummy's Metal1 bar.
+     - every bench's operating point at slow_cold on the extracted core
+   * - 25
+     - Unit resistors at a 2.6 um pitch leave pSD, EXTBlock and SalBlock gaps
+       narrower than their spacing rules (0.31 and 0.42 um).
+     - DRC errors
+     - One pSD and EXTBlock over the whole array, SalBlock over the bodies
+       only.
+     - drc check of both configurations
+   * - 26
+     - Via arrays of overlapping stacks fell off the 5 nm grid and overlapped
+       each other.
+     - DRC errors
+     - Every cut of a level on one global pitch, each drawn once.
+     - drc check of both configurations

@@ -132,6 +132,11 @@ def stack(x0, y0, x1, y1, low, high):
     return count
 
 
+def name_net(level, name, x, y):
+    """Text label that names an inner net as the schematic does."""
+    top.add(gdstk.Label(name, (x, y), layer=METAL[level][0], texttype=25))
+
+
 def pin(level, name, x0, y0, x1, y1):
     box(PIN[level], x0, y0, x1, y1)
     top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=PIN[level][0],
@@ -333,8 +338,10 @@ def build():
             if kind == "metal1":
                 _, h0, h1 = head(a, side)
                 box(METAL[1], x0 + a * UNIT_PITCH + 0.02, h0, x0 + b * UNIT_PITCH + 1.98, h1)
+                name_net(1, net, x0 + b * UNIT_PITCH + 0.3, (h0 + h1) / 2)
             else:
-                track(net, side, a, b, levels[net])
+                y = track(net, side, a, b, levels[net])
+                name_net(3, net, x0 + a * UNIT_PITCH + 1.0, y + 0.25)
     d_y = track("d", "bottom", min(ends_at["d", "bottom"]), max(ends_at["d", "bottom"]), bottom_levels["d"])
     pin(3, "d", x0 + 30, d_y, x0 + 31, d_y + 0.5)
     m_y = track("m", "top", min(ends_at["m", "top"]), max(ends_at["m", "top"]), top_levels["m"])
