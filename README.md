@@ -15,19 +15,20 @@ KOTAR is the receive amplifier of a wearable ultrasound patch chip on IHP SG13G2
 
 ## Results
 
-Schematic figures from `bash .ci/run` on 24 December 2026, which ran `signoff run signoff/kotar.toml` whole (3.4 minutes on 8 cores, 17 CPU-minutes). The layout is not drawn yet, so no figure is from an extracted netlist, and the model is not built, so none is from the model. The gain row is the range over 20 mismatch samples at each corner.
+Figures from `signoff run signoff/kotar.toml` and `signoff run signoff/kotar_core.toml` on 24 December 2026 (5.3 minutes on 8 cores, 29 CPU-minutes). Every bench simulates the core (Q1, its cascode, Rf, R1, R2a, R2b, MR, the termination and the switched capacitor) from its drawn and extracted layout, with capacitance from the extraction, and the other four blocks from their schematics. signoff's own table calls these "on the schematic", because four of the five blocks are schematics. The model is not built, so no figure is from the model. The gain row is the range over 20 mismatch samples at each corner.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| S11, 50 / 200 ohm range, 1 to 40 MHz | at most -10 dB | -19.3 / -18.2 | -17.0 / -16.3 | -18.8 / -18.1 | met, 6.3 dB to spare |
-| gain at 5 MHz, both ranges, over 20 mismatch samples | 18.5 to 21.5 dB | 19.82 to 20.03 | 19.11 to 19.31 | 20.60 to 20.80 | met, 0.6 dB to spare |
-| -3 dB bandwidth, 50 / 200 ohm range | at least 45 MHz | 83.9 / 83.4 | 325 / 302 | 64.9 / 65.0 | met, 19.9 MHz to spare |
-| noise figure at 5 MHz, 50 ohm | at most 4 dB (stretch 3) | 3.79 | 3.41 | 4.26 | missed at fast_hot, pending |
+| S11, 50 / 200 ohm range, 1 to 40 MHz | at most -10 dB | -19.5 / -18.4 | -17.3 / -16.5 | -18.9 / -18.2 | met, 6.5 dB to spare |
+| S11, 50 ohm range, drawn core alone in its own configuration | at most -10 dB | -19.5 | -17.3 | -18.9 | met |
+| gain at 5 MHz, both ranges, over 20 mismatch samples | 18.5 to 21.5 dB | 19.81 to 20.03 | 19.10 to 19.32 | 20.59 to 20.81 | met, 0.6 dB to spare |
+| -3 dB bandwidth, 50 / 200 ohm range | at least 45 MHz | 84.9 / 84.4 | 327 / 304 | 65.3 / 65.4 | met, 20.3 MHz to spare |
+| noise figure at 5 MHz, 50 ohm | at most 4 dB (stretch 3) | 3.81 | 3.43 | 4.27 | missed at fast_hot, pending |
 | noise figure at 5 MHz, 200 ohm | at most 2.5 dB | 1.46 | 1.29 | 1.69 | met, 0.81 dB to spare |
-| THD at 500 mVpp, 50 ohm range | at most -40 dBc | -47.5 | -47.7 | -44.3 | met, 4.3 dB to spare |
-| THD at 500 mVpp, 200 ohm range | at most -40 dBc | -46.5 | -45.8 | -43.4 | met, 3.4 dB to spare |
-| phase margin, signal loop, 50 ohm range, worst of five source cases | at least 45 deg | 68.9 | 53.3 | 67.4 | met, 8.3 deg to spare |
-| phase margin, signal loop, 200 ohm range, worst of three source cases | at least 45 deg | 75.2 | 52.8 | 53.5 | met, 7.8 deg to spare |
+| THD at 500 mVpp, 50 ohm range | at most -40 dBc | -47.5 | -47.8 | -44.4 | met, 4.4 dB to spare |
+| THD at 500 mVpp, 200 ohm range | at most -40 dBc | -46.5 | -45.8 | -43.5 | met, 3.5 dB to spare |
+| phase margin, signal loop, 50 ohm range, worst of five source cases | at least 45 deg | 67.9 | 54.5 | 66.4 | met, 9.5 deg to spare |
+| phase margin, signal loop, 200 ohm range, worst of three source cases | at least 45 deg | 75.6 | 56.6 | 53.7 | met, 8.7 deg to spare |
 | phase margin, bias loop | at least 45 deg | 89.2 | 88.8 | 89.5 | met |
 | settling after the supply ramp | at most 20 us | 7.4 | 7.3 | 7.3 | met |
 | settling after PD release (also after a ramp with PD high) | at most 10 us | 8.1 | 8.7 | 7.7 | met, 1.3 us to spare |
@@ -39,10 +40,13 @@ Schematic figures from `bash .ci/run` on 24 December 2026, which ran `signoff ru
 | least Vce while the 500 mVpp tones play (project row) | at least 0.4 V | 0.48 | 0.46 | 0.47 | met |
 | largest Vce at slow_cold with VDD at 2.625 V (project row) | at most 1.5 V | | 1.497 | | met |
 | largest drain-source / gate-source / gate-drain voltage of any LV device (project rows) | at most 1.32 V | 1.16 / 1.11 / 1.12 | 1.28 / 1.19 / 1.19 | 1.31 / 1.02 / 1.03 | met |
-| overload recovery, level within 1% and gain within 0.1 dB (project row) | at most 5 us | 5.35 | 4.25 | 6.35 | missed at tt and fast_hot, pending |
+| overload recovery, level within 1% and gain within 0.1 dB (project row) | at most 5 us | 5.35 | 4.3 | 6.4 | missed at tt and fast_hot, pending |
 | residual on the load after the overload (project row) | at most 1 mVpp | 0.007 | 0.018 | 0.017 | met |
 | supply current with PD high (project row) | at most 300 uA | 248 | 248 | 252 | met |
 | level shifter: MR gate after RANGE (project row) | at most 20 ns | 1.97 | 2.09 | 1.97 | met |
+| LU.b and wide-metal spacing violations in the drawn core (project rows) | 0 | 0 / 0 | | | met |
+
+The drawn core passes the kit's DRC deck and matches its schematic in LVS (`signoff/kotar_core.toml`). Compared with the last run on the schematic core, every row moved by less than its margin. The largest move is 3.8 degrees more phase margin in the 200 ohm range at slow_cold. S11 at slow_cold is 0.3 dB better, and the overload recovery at fast_hot is 0.05 us longer.
 
 The echo through both transducer models at typical, from the schematic (`make plots`): the load is a copy of the pad burst scaled by 9.94 and delayed 2.2 ns, with a fit residual of 0.19%, no clipping and no ringing after the burst.
 
@@ -58,20 +62,21 @@ You need the machine's `signoff` command, ngspice 45 and the IHP SG13G2 kit unde
 
 | command | what it does |
 |---|---|
-| `make main` | installs the Python packages, runs the echo through both transducer models at typical and prints the echo gains |
-| `make test` | installs the Python packages, runs the unit tests of the measurement code, then `signoff run` whole, and prints `signoff/pending` |
+| `make main` | installs the Python packages, draws the core, runs the echo through both transducer models at typical and prints the echo gains |
+| `make test` | installs the Python packages, runs the unit tests, draws the core, then runs `signoff run` whole on `signoff/kotar_core.toml` and `signoff/kotar.toml`, and prints `signoff/pending` |
 
 `.ci/run` installs what is missing, calls `make test` and prints the wall and CPU time.
 
-`signoff` is the project's sign-off tool: it supplies the kit's models, the corners and the mismatch seeds, runs every bench in `signoff/kotar.toml`, and holds each figure to the locked limits in `signoff/kotar.limits.toml` and to the project's own rows. While you work, run one bench at one corner with `signoff sim signoff/kotar.toml BENCH --corner tt`.
+`signoff` is the project's sign-off tool: it supplies the kit's models, the corners and the mismatch seeds, runs the kit's DRC and LVS on the drawn core, extracts it, runs every bench, and holds each figure to the locked limits in `signoff/kotar.limits.toml` and `signoff/kotar_core.limits.toml` and to the project's own rows. While you work, run one bench at one corner with `signoff sim signoff/kotar.toml BENCH --corner tt`.
 
 Other targets:
 
 | command | what it does |
 |---|---|
-| `make nodeset` | rewrites the AC benches' operating-point seeds, `benches/nodeset.inc`, from a typical transient; run it after every change to a cell |
+| `make layout` | draws the core into `build/gds/kotar_core.gds` (never committed) |
+| `make nodeset` | rewrites the AC benches' operating-point seeds, `benches/nodeset.inc`, from a typical transient on the extracted core; run it after every change to a cell or to the layout |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges (outside CI); the results are in `doc/crossings.rst` |
-| `make plots` | redraws the echo plot |
+| `make plots` | redraws the echo plot and the picture of the core's layout |
 | `make tables` | regenerates the npn13G2 fT and base-resistance table |
 
 ## Pins
@@ -89,7 +94,7 @@ Other targets:
 
 ## Design
 
-The leaf cells are hand-written SPICE in `cells/`, one block a file. `cells/kotar.sp` wires them with estimated wire loads and is included by the benches, never listed to signoff.
+The leaf cells are hand-written SPICE in `cells/`, one block a file. `cells/kotar.sp` wires them with estimated loads for the runs between blocks and is included by the benches, never listed to signoff. The core is also drawn (see Layout), and the benches simulate its extracted netlist in place of its schematic.
 
 | cell | contains |
 |---|---|
@@ -131,6 +136,31 @@ Every bench is a plain ngspice deck in `benches/`. Each places a 1 nH bond wire 
 The project's own rows beside the specification's: the least Vce during the tones (at least 0.4 V), every LV device's voltages (at most 1.32 V, the 1.2 V thin oxide of the SG13G2 Process Specification, section 1, plus the 10% that DVDD's range allows), overload recovery (at most 5 us, so the blind zone after the transmit pulse stays under 4 mm of tissue) and the quiet after it (at most 1 mVpp), the level shifters and the PD current.
 
 The measurement code in `kotar/` (THD, noise figure and noise shares, return ratio and phase margin, settling, Vce and device voltages, echo gain, AC gain and bandwidth, overload recovery) has its own tests in `tests/`.
+
+## Layout
+
+The core is drawn by `layout/kotar_core.py`, a gdstk script that places the kit's devices and wires them. Each device comes from the kit's KLayout PCell, drawn one at a time through KLayout's Python module by `layout/pcell.py` and cached in `build/gds/pcells/`. `make layout` writes `build/gds/kotar_core.gds`. The core is 134 by 195 um (26,149 um2).
+
+![Layout of the core](doc/plots/kotar_core_layout.png)
+
+From the bottom up:
+
+| row | contents |
+|---|---|
+| VSS bus | Metal1 to Metal4 over a substrate-tie strip, with the VSS pin at its centre |
+| Rf | four 10 x 1.44 um rppd units, placed symmetrically under the centre of the E strap, which carries the E pin |
+| Q1 | five npn13G2 Nx=10 in one row, bases on a Metal1 strap below, emitters down to the E strap, collectors on the C1 strap above |
+| cascode | M2, 20 fingers, source on the C1 strap, gate bar above |
+| divider | R1, R2a and R2b as 45 rppd units of 2 x 0.615 um (114.7 ohm), interdigitated in one row with a dummy at each end |
+| switches | MR from M to X and the capacitor switch, with a substrate-tie strip above |
+| termination and bleed | the 51 ohm rppd and the 100 kohm rhigh |
+| capacitors | four 60 x 60 um cmim, the termination capacitor and the three switched ones |
+
+The divider takes R1 as six units, R2a as five and R2b as 34, so both ratios that set the input match are ratios of whole units. The R1 and R2a units are spread symmetrically about the centre of the row, so the three resistors share one centroid and track over a gradient and the etch. Adjacent units of one resistor are joined on Metal1, the others on Metal3 tracks, and every inner joint carries the schematic's net name (r1_1 to r2b_33), so the extracted netlist names them as the schematic does. Substrate ties lie within 20 um of every N+ area.
+
+Rf is 11.1 ohm, so its wiring is drawn wide with full via arrays. The metal and vias between the E and VSS pins and the four units add 0.069 ohm (0.62% of Rf) with typical vias and 0.086 ohm (0.78%) at the high-end via corner, computed by hand in `doc/notes/rf-wiring.md`. The extraction carries capacitance only, so that resistance is not simulated.
+
+`signoff/kotar_core.toml` runs the kit's DRC deck and LVS on the drawn core, its S11 in the 50 ohm range with the extracted core and the other blocks' schematics, and the project's own layout rules. A planted fault (`tests/faults/rf_e_vias_missing.patch`) draws Rf's E heads without Via1, and LVS must refuse it. The core's AC seeds in `benches/nodeset.inc` carry the extraction's net names, so `make nodeset` must follow every change to the layout.
 
 ## Layout rules
 
