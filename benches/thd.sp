@@ -40,6 +40,7 @@ xdut in out iref range pd vdd dvdd vss kotar
 * 1 uA at 5 MHz, is left out.
 bcopyd dcopy 0 v = v(xdut.xloop.d) - v(vss)
 bcopym mcopy 0 v = v(xdut.xloop.xcore.m) - v(vss)
+* unit chains typed out by tools/divider_netlist.py
 vsenser1 dcopy r1copy 0
 xr1copy1 r1copy r1copy_1 0 rppd w=2u l=0.615u
 xr1copy2 r1copy_1 r1copy_2 0 rppd w=2u l=0.615u

@@ -20,7 +20,7 @@ xrfd e vss vss rppd w=10u l=1.44u
 * divider, R2 = R2a + MR in the 50 ohm range
 * Every unit is 2 x 0.615 um (114.7 ohm), interdigitated in one array with
 * a dummy at each end, so the R2/R1 ratios track over gradient and etch.
-* R1 six units, R2a five, R2b 34
+* R1 six units, R2a five, R2b 34, typed out by tools/divider_netlist.py
 xr11 vss r1_1 vss rppd w=2u l=0.615u
 xr12 r1_1 r1_2 vss rppd w=2u l=0.615u
 xr13 r1_2 r1_3 vss rppd w=2u l=0.615u

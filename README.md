@@ -94,7 +94,7 @@ Other targets:
 
 ## Design
 
-The leaf cells are hand-written SPICE in `cells/`, one block a file. `cells/kotar.sp` wires them with estimated loads for the runs between blocks and is included by the benches, never listed to signoff. The core is also drawn (see Layout), and the benches simulate its extracted netlist in place of its schematic.
+The leaf cells are hand-written SPICE in `cells/`, one block a file, except the 45 unit lines of the divider in `kotar_core`, which `tools/divider_netlist.py` types out (its `--check` confirms the file holds them). `cells/kotar.sp` wires them with estimated loads for the runs between blocks and is included by the benches, never listed to signoff. The core is also drawn (see Layout), and the benches simulate its extracted netlist in place of its schematic.
 
 | cell | contains |
 |---|---|
