@@ -112,6 +112,8 @@ The output units' cascodes are 80 um LV NMOS. Their gates come from a replica of
 
 In power-down X discharges, the servo's integrator is held at the level of a fold source replica, the output units trickle at 10 uA under cascode gates held 0.28 V low, and the supply current is about 0.25 mA. After a release the cascode gates stay low for 5 to 9 us, until the units carry their current.
 
+KOTAR has no clocked logic. RANGE and PD are static levels that `kotar_ctrl` shifts from DVDD to VDD with inverters, so the specification's logic checks (a self-checking bench around a model, a reset test in Icarus, the kit's OpenROAD flow) have nothing to judge, and no logic fault is planted. The level shifters are simulated as transistors in every bench and checked by the ctrl bench.
+
 The design failures met on the way, with their causes and fixes, are in `doc/notes/`. The plan's review and how each finding is covered are in `doc/design_review.rst`.
 
 ## Benches
