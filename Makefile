@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/kotar.toml
 CORE_CONFIG := signoff/kotar_core.toml
 
-.PHONY: setup main test unit layout signoff tables plots nodeset crossings
+.PHONY: setup main test unit layout signoff tables plots datasheet-plots nodeset crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk klayout
@@ -42,6 +42,17 @@ plots: setup layout
 	signoff sim $(CONFIG) main --corner tt
 	$(PYTHON) tools/plot_main.py build/signoff/kotar.sim.main/spec/main/tt --out doc/plots/main_tt.png
 	$(PYTHON) tools/layout_png.py build/gds/kotar_core.gds --out doc/plots/kotar_core_layout.png --width 700 --height 950
+
+# datasheet curves at typical from the extracted core, outside CI
+DATASHEET := build/datasheet
+DATASHEET_CONFIG := benches/datasheet.toml
+THD_LEVELS := 0.1,0.2,0.3,0.4,0.5,0.55,0.6,0.65,0.7,0.8
+datasheet-plots: setup layout
+	signoff sim $(DATASHEET_CONFIG) thd_sweep --corner tt --at load_vpp=$(THD_LEVELS) -j 3 --out $(DATASHEET)/thd_sweep
+	signoff sim $(DATASHEET_CONFIG) startup_curve overload_curve --corner tt -j 2 --out $(DATASHEET)/transients
+	$(PYTHON) tools/plot_curves.py thd $(DATASHEET)/thd_sweep/spec/thd_sweep --out doc/plots/thd_level_tt.png
+	$(PYTHON) tools/plot_curves.py startup $(DATASHEET)/transients/spec/startup_curve/tt --out doc/plots/startup_tt.png
+	$(PYTHON) tools/plot_curves.py overload $(DATASHEET)/transients/spec/overload_curve/tt --out doc/plots/overload_tt.png
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := s11 gain thd vce startup loop ctrl

@@ -475,7 +475,8 @@ def overload_recovery(time, pad, load, pilot, rise, fall, idle=6e-6, window=1e-6
     every later window holds its mean within level_band of the idle level
     (relative to its magnitude) and its pilot gain within gain_band_db of
     the idle gain. Returns a dict with level and gain (the idle values),
-    level_recovery, gain_recovery and recovery (s after fall).
+    level_recovery, gain_recovery and recovery (s after fall), and the
+    windows' ends, means and gain deviations in dB (ends, means, deviation_db).
     """
     level = mean_over(time, load, rise - idle, rise)
     bins = {}
@@ -493,7 +494,8 @@ def overload_recovery(time, pad, load, pilot, rise, fall, idle=6e-6, window=1e-6
     if np.any(np.abs(pad_bins) <= 1e-3 * abs(pad_idle)):
         raise MeasureError("the pilot is missing from the pad after the burst")
     deviation_db = 20 * np.log10(np.abs(load_bins / pad_bins) / abs(gain))
-    result = {"level": level, "gain": gain}
+    result = {"level": level, "gain": gain, "ends": ends, "means": means,
+              "deviation_db": deviation_db}
     for name, inside in (("level", np.abs(means - level) <= level_band * abs(level)),
                          ("gain", np.abs(deviation_db) <= gain_band_db)):
         first = settled_from(inside)

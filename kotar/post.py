@@ -273,58 +273,77 @@ def loop(folder):
 EDGE_GUARD = 10e-9
 
 
+def startup_file(path, with_ramp):
+    """Read one startup file and settle the ramp and every PD release in it.
+
+    Returns the columns (time, idd, vout, vddx, pdx) and the events in
+    order, each a dict with kind ("ramp" or "release"), at and settle in
+    seconds, and for a release the current drawn with PD fully high before it.
+    """
+    _, data = read_wrdata(path, "time", rows=10, names=["idd", "vout", "vddx", "pdx"])
+    time, idd, vout, vddx, pdx = data.T
+    events = []
+    with reading(path):
+        # Find the ramp end and the PD edges
+        supply = measure.mean_over(time, vddx, time[-1] - 1e-6, time[-1])
+        ramp_end = measure.first_reach(time, vddx, 0.999 * supply)
+        high = np.max(pdx)
+        if high <= 0:
+            raise MeasureError("pdx never goes high")
+        middles, starts, rising = measure.edges(time, pdx, high)
+        if np.all(rising):
+            raise MeasureError("no PD release")
+
+        # End each settling window 10 ns before the next edge starts,
+        # because the PD input couples into the supply through the pad
+        ends = np.sort(np.append(starts - EDGE_GUARD, ramp_end))
+
+        def following(event):
+            later = ends[ends > event]
+            return later[0] if later.size else time[-1]
+
+        # Measure the ramp with PD low
+        if with_ramp:
+            if np.interp(ramp_end, time, pdx) >= high / 2:
+                raise MeasureError("PD is high at the end of the supply ramp")
+            settle = measure.startup_settle(time, idd, vout, ramp_end, following(ramp_end))
+            events.append({"kind": "ramp", "at": ramp_end, "settle": settle})
+
+        # Measure every release, and the current before it with PD fully high
+        marks = np.append(middles, ramp_end)
+        for release, start in zip(middles[~rising], starts[~rising]):
+            earlier = marks[marks < release]
+            if earlier.size and start - np.max(earlier) < 1e-6:
+                raise MeasureError(
+                    f"PD is high for only {(start - np.max(earlier)) * 1e6:.3g} us "
+                    f"before the release at {release * 1e6:.4g} us"
+                )
+            current = measure.mean_over(time, idd, start - 1e-6, start)
+            settle = measure.startup_settle(time, idd, vout, release, following(release))
+            events.append({"kind": "release", "at": release, "settle": settle,
+                           "current": current})
+    return data.T, events
+
+
 def startup(folder):
     """Settling after the supply ramp and after each power-down release."""
-    figures, notes = [], []
+    notes = []
     ramp_settle, pd_settles, pd_currents = None, [], []
     for name in ("startup.dat", "startup_pdramp.dat"):
-        path = folder / name
-        _, data = read_wrdata(path, "time", rows=10, names=["idd", "vout", "vddx", "pdx"])
-        time, idd, vout, vddx, pdx = data.T
-        with reading(path):
-            # Find the ramp end and the PD edges
-            supply = measure.mean_over(time, vddx, time[-1] - 1e-6, time[-1])
-            ramp_end = measure.first_reach(time, vddx, 0.999 * supply)
-            high = np.max(pdx)
-            if high <= 0:
-                raise MeasureError("pdx never goes high")
-            middles, starts, rising = measure.edges(time, pdx, high)
-            if np.all(rising):
-                raise MeasureError("no PD release")
-
-            # End each settling window 10 ns before the next edge starts,
-            # because the PD input couples into the supply through the pad
-            ends = np.sort(np.append(starts - EDGE_GUARD, ramp_end))
-
-            def following(event):
-                later = ends[ends > event]
-                return later[0] if later.size else time[-1]
-
-            # Measure the ramp with PD low
-            if name == "startup.dat":
-                if np.interp(ramp_end, time, pdx) >= high / 2:
-                    raise MeasureError("PD is high at the end of the supply ramp")
-                ramp_settle = measure.startup_settle(time, idd, vout, ramp_end, following(ramp_end))
-                notes.append(f"{name}: ramp ends at {ramp_end * 1e6:.4g} us, "
-                             f"settles in {ramp_settle * 1e6:.4g} us")
-
-            # Measure every release, and the current before it with PD fully high
-            events = np.append(middles, ramp_end)
-            for release, start in zip(middles[~rising], starts[~rising]):
-                earlier = events[events < release]
-                if earlier.size and start - np.max(earlier) < 1e-6:
-                    raise MeasureError(
-                        f"PD is high for only {(start - np.max(earlier)) * 1e6:.3g} us "
-                        f"before the release at {release * 1e6:.4g} us"
-                    )
-                current = measure.mean_over(time, idd, start - 1e-6, start)
-                settle = measure.startup_settle(time, idd, vout, release, following(release))
-                pd_currents.append(current)
+        _, events = startup_file(folder / name, with_ramp=name == "startup.dat")
+        for event in events:
+            at, settle = event["at"], event["settle"]
+            if event["kind"] == "ramp":
+                ramp_settle = settle
+                notes.append(f"{name}: ramp ends at {at * 1e6:.4g} us, "
+                             f"settles in {settle * 1e6:.4g} us")
+            else:
+                pd_currents.append(event["current"])
                 pd_settles.append(settle)
-                notes.append(f"{name}: PD release at {release * 1e6:.4g} us, settles in "
-                             f"{settle * 1e6:.4g} us, {current * 1e6:.4g} uA before it")
+                notes.append(f"{name}: PD release at {at * 1e6:.4g} us, settles in "
+                             f"{settle * 1e6:.4g} us, {event['current'] * 1e6:.4g} uA before it")
 
-    figures += [
+    figures = [
         ("ramp_settle_us", ramp_settle * 1e6),
         ("pd_settle_us", max(pd_settles) * 1e6),
         ("pd_idd_ua", max(pd_currents) * 1e6),
@@ -515,41 +534,53 @@ PILOT = 2e6
 QUIET = 4e-6
 
 
+def overload_file(path):
+    """Read one overload file and measure its recovery and the quiet residual after it.
+
+    Returns a dict with the columns (time, vpad, vload, burst), the burst's
+    rise and fall, overload_recovery's result and quiet, the residual in Vpp.
+    """
+    _, data = read_wrdata(path, "time", rows=10, names=["vpad", "vload", "burst"])
+    time, vpad, vload, burst = data.T
+    check_end(path, time, OVERLOAD_END)
+    with reading(path):
+        # Find the burst
+        edges, rising = measure.crossings(time, burst, 0.5)
+        if list(rising) != [True, False]:
+            raise MeasureError(
+                f"the burst column has {len(edges)} edges, not exactly one burst"
+            )
+        rise, fall = edges
+
+        # Measure the recovery and the residual once the load is quiet
+        result = measure.overload_recovery(time, vpad, vload, PILOT, rise, fall)
+        recovered = fall + result["recovery"]
+        quiet_start = time[-1] - QUIET
+        if quiet_start < recovered:
+            raise MeasureError(
+                f"the quiet window starts at {quiet_start * 1e6:.4g} us, before the "
+                f"load recovers at {recovered * 1e6:.4g} us"
+            )
+        quiet = measure.tone_fit_residual(time, vload, PILOT, quiet_start, time[-1])
+    return {"time": time, "vpad": vpad, "vload": vload, "burst": burst,
+            "rise": rise, "fall": fall, "result": result, "quiet": quiet}
+
+
 def overload(folder):
     """Recovery after a 5 MHz burst far above full scale, and the quiet residual."""
     figures, notes, recoveries, quiets = [], [], [], []
     for case in ("r50", "r200"):
         path = folder / f"overload_{case}.dat"
-        _, data = read_wrdata(path, "time", rows=10, names=["vpad", "vload", "burst"])
-        time, vpad, vload, burst = data.T
-        check_end(path, time, OVERLOAD_END)
-        with reading(path):
-            # Find the burst
-            edges, rising = measure.crossings(time, burst, 0.5)
-            if list(rising) != [True, False]:
-                raise MeasureError(
-                    f"the burst column has {len(edges)} edges, not exactly one burst"
-                )
-            rise, fall = edges
-
-            # Measure the recovery and the residual once the load is quiet
-            result = measure.overload_recovery(time, vpad, vload, PILOT, rise, fall)
-            recovered = fall + result["recovery"]
-            quiet_start = time[-1] - QUIET
-            if quiet_start < recovered:
-                raise MeasureError(
-                    f"the quiet window starts at {quiet_start * 1e6:.4g} us, before the "
-                    f"load recovers at {recovered * 1e6:.4g} us"
-                )
-            quiet = measure.tone_fit_residual(time, vload, PILOT, quiet_start, time[-1])
-
+        record = overload_file(path)
+        result, quiet = record["result"], record["quiet"]
         recoveries.append(result["recovery"])
         quiets.append(quiet)
         figures += [
             (f"overload_recovery_{case}_us", result["recovery"] * 1e6),
             (f"overload_quiet_{case}_mvpp", quiet * 1e3),
         ]
-        notes.append(f"{path.name}: burst {rise * 1e6:.4g} to {fall * 1e6:.4g} us, idle level "
+        notes.append(f"{path.name}: burst {record['rise'] * 1e6:.4g} to "
+                     f"{record['fall'] * 1e6:.4g} us, idle level "
                      f"{result['level'] * 1e3:.4g} mV and pilot gain "
                      f"{20 * np.log10(abs(result['gain'])):.2f} dB, level back after "
                      f"{result['level_recovery'] * 1e6:.4g} us, gain after "
@@ -558,6 +589,32 @@ def overload(folder):
         ("overload_recovery_us", max(recoveries) * 1e6),
         ("overload_quiet_mvpp", max(quiets) * 1e3),
     ]
+    return figures, notes
+
+
+# Distortion against level, for the datasheet curve
+
+
+def tone_distortion(path):
+    """Return the load swing in Vpp and the THD in dBc over the last 10 periods."""
+    _, data = read_wrdata(path, "time", rows=10, names=["vload"])
+    time, vload = data.T
+    with reading(path):
+        amplitudes = measure.harmonics(time, vload, TONE)
+        start = time[-1] - 10 * PERIOD
+        check_steps(path, time, start, time[-1])
+        swing = float(np.ptp(measure.clip(time, vload, start, time[-1])[1]))
+        return swing, measure.thd_dbc(amplitudes)
+
+
+def thd_sweep(folder):
+    """Load swing and distortion of one level of the sweep, in both ranges."""
+    figures, notes = [], []
+    for case in ("r50", "r200"):
+        path = folder / f"thd_sweep_{case}.dat"
+        swing, distortion = tone_distortion(path)
+        figures += [(f"load_{case}_vpp", swing), (f"thd_{case}_dbc", distortion)]
+        notes.append(f"{path.name}: {swing * 1e3:.4g} mVpp on the load, {distortion:.2f} dBc")
     return figures, notes
 
 
@@ -571,6 +628,7 @@ BENCHES = {
     "settle": settle,
     "main": main_function,
     "overload": overload,
+    "thd_sweep": thd_sweep,
 }
 
 

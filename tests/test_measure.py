@@ -441,6 +441,30 @@ def test_overload_recovery_of_the_gain_alone():
     assert result["recovery"] == result["gain_recovery"]
 
 
+def test_overload_recovery_returns_its_windows():
+    # A 60 mV step 2 us after the burst, then the pilot 30% loud, both decaying
+    def level(after):
+        return np.where(after >= 2e-6, 0.06 * np.exp(-np.maximum(after - 2e-6, 0) / 1e-6), 0)
+
+    time, pad, load = overload_record(level)
+    result = measure.overload_recovery(time, pad, load, PILOT, 30e-6, 32e-6)
+    ends, means = result["ends"], result["means"]
+    late = np.argmin(np.abs(ends - 35e-6))
+    print(f"window to {ends[late] * 1e6:.3f} us, mean {means[late] * 1e3:.3f} mV")
+    assert ends[0] == pytest.approx(33e-6, abs=1e-12)
+    assert ends[late] == pytest.approx(35e-6, abs=1e-12)
+    assert means[0] == pytest.approx(0.5, abs=1e-4)
+    assert means[late] - 0.5 == pytest.approx(0.06 * (1 - np.exp(-1)), rel=2e-3)
+    assert np.max(np.abs(result["deviation_db"][ends <= 34e-6])) < 1e-3
+
+    time, pad, load = overload_record(lambda after: 0 * after,
+                                      lambda after: 1 + 0.3 * np.exp(-after / 0.5e-6))
+    result = measure.overload_recovery(time, pad, load, PILOT, 30e-6, 32e-6)
+    expected = 20 * np.log10(1 + 0.3 * 0.5 * (1 - np.exp(-2)))
+    print(f"first window {result['deviation_db'][0]:.3f} dB, expected {expected:.3f}")
+    assert result["deviation_db"][0] == pytest.approx(expected, abs=0.02)
+    assert len(result["deviation_db"]) == len(result["ends"])
+
 def test_overload_gain_follows_the_pad():
     # The pad's pilot sags after the burst and the load follows at the same gain
     time, pad, load = overload_record(lambda after: 0 * after)

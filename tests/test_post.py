@@ -260,6 +260,63 @@ def test_thd_bench_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
     assert "thd_r200.dat is missing" in err
 
 
+# Distortion against level
+
+
+def write_sweep(folder, case, swing, harmonics=(), stop=2.4e-6, largest=1e-9):
+    """Write thd_sweep_CASE.dat with a load tone of swing Vpp and (order, level) harmonics."""
+    time = ragged_grid(stop, 0.2e-9, largest, seed=len(case) + 3)
+    phase = OMEGA * time
+    tone = np.sin(phase) + sum(level * np.sin(k * phase + k) for k, level in harmonics)
+    write_wrdata(folder / f"thd_sweep_{case}.dat", ["time", "vload"],
+                 [time, 0.33 + swing / 2 * tone])
+
+
+def test_thd_sweep_bench(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, "r50", 0.3, [(2, 0.01)])
+    write_sweep(tmp_path, "r200", 0.7, [(3, 0.05)])
+    code, figures, _, _ = run("thd_sweep", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["thd_r50_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["thd_r200_dbc"] == pytest.approx(20 * np.log10(0.05), abs=0.05)
+
+    # Take the swing of the distorted tone from its formula
+    phase = np.linspace(0, 2 * np.pi, 100001)
+    expected = 0.35 * np.ptp(np.sin(phase) + 0.05 * np.sin(3 * phase + 3))
+    print(f"expected swing {expected * 1e3:.2f} mVpp")
+    assert figures["load_r50_vpp"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["load_r200_vpp"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (None, "thd_sweep_r200.dat is missing"),
+    (lambda text: text.replace("e-", "x-", 1), "thd_sweep_r200.dat line 2 is not numeric"),
+    (lambda text: text.replace("vload", "vd", 1), "thd_sweep_r200.dat has the columns 'vd'"),
+])
+def test_thd_sweep_bench_refuses_bad_files(tmp_path, monkeypatch, capsys, garble, message):
+    write_sweep(tmp_path, "r50", 0.3, [(2, 0.01)])
+    path = tmp_path / "thd_sweep_r200.dat"
+    if garble:
+        write_sweep(tmp_path, "r200", 0.7, [(3, 0.05)])
+        path.write_text(garble(path.read_text()))
+    code, figures, _, err = run("thd_sweep", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert message in err
+
+
+@pytest.mark.parametrize("stop, largest, message", [
+    (1.9e-6, 1e-9, "periods need"),
+    (2.4e-6, 8e-9, "time step"),
+])
+def test_thd_sweep_bench_refuses_short_or_coarse_records(tmp_path, monkeypatch, capsys, stop,
+                                                         largest, message):
+    write_sweep(tmp_path, "r50", 0.3, [(2, 0.01)], stop=stop, largest=largest)
+    write_sweep(tmp_path, "r200", 0.7, [(3, 0.05)])
+    code, figures, _, err = run("thd_sweep", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "thd_sweep_r50.dat" in err and message in err
+
+
 # Noise
 
 

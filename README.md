@@ -48,6 +48,20 @@ The echo through both transducer models at typical, from the schematic (`make pl
 
 ![Echo at typical](doc/plots/main_tt.png)
 
+The curves below are from transistor simulation at typical with the extracted core, drawn by `make datasheet-plots` outside CI (13 minutes on 3 cores).
+
+The distortion at 5 MHz stays below -54 dBc up to 400 mVpp on the load and is -47.5 dBc in the 50 ohm range and -46.5 dBc in the 200 ohm range at 500 mVpp. Above 500 mVpp it rises steeply and reaches -40 dBc at 545 and 537 mVpp, so the row holds with less than 1 dB of level to spare. The load voltage cannot fall below zero, which is 0.33 V under its idle level, so 800 mVpp cannot be reached: the largest drive of the sweep gives 700 to 715 mVpp at -11 to -9 dBc.
+
+![THD against output level at typical](doc/plots/thd_level_tt.png)
+
+After the supply ramp with PD low, the supply current and OUT settle in 7.4 us (within 1% of the final current and 5 mV of the final OUT). With PD high the amplifier draws 248 uA, and after the release both settle in 8.1 us, also when PD was held high through the ramp.
+
+![Start-up and PD release at typical](doc/plots/startup_tt.png)
+
+During the overload burst the pad swings about 0.3 Vpp and the load clips between 0 and 0.78 V. The load's 1 us mean is back within 1% of its idle level (328 mV) 5.35 us after the burst in the 50 ohm range and 5.25 us in the 200 ohm range, and the pilot's gain is back within 0.1 dB after 4.05 and 4.30 us. The level is the slower of the two, and it keeps the recovery row open at tt.
+
+![Overload recovery at typical](doc/plots/overload_tt.png)
+
 The shortest bench of each block was also run at the crossings of the specification's ranges, outside CI (`make crossings`, results in `doc/crossings.rst`). Every row holds there except the settling after a PD release at the passives crossing (ss devices with res and cap at bcs), 10.58 us, which is listed in `signoff/pending`.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. Today the run ends `SIGNOFF OPEN`: every item that fails, and every part not built yet, is in `signoff/pending` with its best figure and the reason, and CI prints that list.
@@ -72,6 +86,7 @@ Other targets:
 | `make nodeset` | rewrites the AC benches' operating-point seeds, `benches/nodeset.inc`, from a typical transient; run it after every change to a cell |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges (outside CI); the results are in `doc/crossings.rst` |
 | `make plots` | redraws the echo plot |
+| `make datasheet-plots` | runs the distortion sweep, the start-up and the overload benches at typical with the extracted core and redraws the three curves in `doc/plots` (outside CI) |
 | `make tables` | regenerates the npn13G2 fT and base-resistance table |
 
 ## Pins
@@ -127,6 +142,8 @@ Every bench is a plain ngspice deck in `benches/`. Each places a 1 nH bond wire 
 | settle | output amplitude settling after RANGE toggles during a tone, also after a power-down in the 200 ohm range |
 | ctrl | level shifter delays, static current and output levels |
 | overload | recovery after a 5 MHz burst of more than five times full scale through each transducer, and the residual on the load after it |
+
+`benches/datasheet.toml` adds the benches of the datasheet curves. Its thd_sweep bench plays the thd bench's tone (`benches/thd_tone.inc`) at the load swing set by `load_vpp` and prints the swing and THD in both ranges. The startup and overload decks are listed there again under names that no row reads, so a missed row does not stop the plots.
 
 The project's own rows beside the specification's: the least Vce during the tones (at least 0.4 V), every LV device's voltages (at most 1.32 V, the 1.2 V thin oxide of the SG13G2 Process Specification, section 1, plus the 10% that DVDD's range allows), overload recovery (at most 5 us, so the blind zone after the transmit pulse stays under 4 mm of tissue) and the quiet after it (at most 1 mVpp), the level shifters and the PD current.
 
