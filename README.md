@@ -127,10 +127,52 @@ Every bench is a plain ngspice deck in `benches/`. Each places a 1 nH bond wire 
 | settle | output amplitude settling after RANGE toggles during a tone, also after a power-down in the 200 ohm range |
 | ctrl | level shifter delays, static current and output levels |
 | overload | recovery after a 5 MHz burst of more than five times full scale through each transducer, and the residual on the load after it |
+| model | the Python model from block simulations at the corner, against the transistors' own gain, S11 and noise figure (see The model) |
 
 The project's own rows beside the specification's: the least Vce during the tones (at least 0.4 V), every LV device's voltages (at most 1.32 V, the 1.2 V thin oxide of the SG13G2 Process Specification, section 1, plus the 10% that DVDD's range allows), overload recovery (at most 5 us, so the blind zone after the transmit pulse stays under 4 mm of tissue) and the quiet after it (at most 1 mVpp), the level shifters and the PD current.
 
 The measurement code in `kotar/` (THD, noise figure and noise shares, return ratio and phase margin, settling, Vce and device voltages, echo gain, AC gain and bandwidth, overload recovery) has its own tests in `tests/`.
+
+## The model
+
+`kotar/model.py` is a small-signal model of the amplifier in the notation of the architecture, after the analysis of the RPIA paper (section III, equations (1) and (2), and section IV). Every function takes the parameters of one range and a frequency, so it can be plotted over any band that its sampled responses cover (0.5 to 500 MHz from the bench).
+
+| function | gives |
+|---|---|
+| `gain(p, f)` | load voltage over pad voltage, i_out = alpha v_X n / ((1 + n) Rf) times the loop factor, into the load with its bond wire and OUT's capacitance |
+| `zin(p, f)`, `s11(p, f)`, `worst_s11_db(p)` | input impedance at the pin and S11 against the range's resistor, from R1, R2 (R2a, then R2b with MR across it), the fold (f, k), the servo, T(f), the termination, the 16.2 pF range capacitor and the shunts at X, D and m |
+| `noise_terms(p, f)`, `noise_figure_db(p, f)` | F - 1 of each source against a 290 K source: Rf, Q1's base resistance and shot noise, the copy unit, the feedback units, the fold source, R1 and R2, the stage 1 load, the termination |
+
+The loop factor is T / (1 + T) corrected for Q1's own path: with the loop broken at B, Q1 follows X into Rf, and its emitter current is taken from the units. No parameter is typed in. The bench `model` (`python3 -m kotar.model_bench`) runs these simulations at the corner, in this order, and prints every parameter in its log with the one it came from:
+
+| simulation | gives |
+|---|---|
+| whole amplifier, operating point in each range | Q1's gm, Ic, Ib, rb and capacitances, re from its model card, the units' and copy's currents, Re and rb, n from Q5's current and Rf's, f from the folded units' share |
+| whole amplifier, AC and `.noise` | the transistor gain, S11 and noise figure, and the servo's output over X |
+| whole amplifier, Tian's probe at B with X held by 10 uF | T(f) |
+| each group of the extracted core alone (Rf, R1, R2a, R2b, MR, termination, range capacitor, range switch), both ends held at the operating point and driven in turn | resistances, MR's on-resistance, node m's capacitance, the termination and the switched capacitor |
+| output stage alone, every pin held at the operating point | k(f) and alpha(f), its admittance at E, D and OUT, and the fold source's current per volt on its gate |
+| stage 1 load and fold source alone, `.noise` | their drain current noise |
+
+The bond wires, pad capacitances and load are read from `benches/fixture.inc`, and the estimated wiring from `cells/kotar.sp`. The bench exits with status 1 and prints no figure when a simulation fails, an operating point is not alive, or a file is missing or garbled. It takes about 7 s at one corner.
+
+| figure | meaning |
+|---|---|
+| gain_error_db | largest difference of the model's gain at 5 MHz from the transistors', both ranges (row model_gain, at most 0.5 dB) |
+| model_gain_r50_db, model_gain_r200_db | the model's gain at 5 MHz |
+| model_s11_max_r50_db, model_s11_max_r200_db | the model's worst S11 from 1 to 40 MHz, both ends included |
+| model_nf_r50_db, model_nf_r200_db | the model's noise figure at 5 MHz |
+| transistor_gain_r50_db to transistor_nf_r200_db | the same figures from the bench's own transistor runs |
+
+From `signoff sim signoff/kotar.toml model --corner CORNER` on 24 December 2026, with the extracted core in place, 50 / 200 ohm range:
+
+| corner | gain error, dB | gain, model / transistors, dB | worst S11, model / transistors, dB | NF, model / transistors, dB |
+|---|---|---|---|---|
+| tt | 0.006 | 19.95 / 19.96 | -19.6 / -19.1, -19.0 / -17.9 | 3.47 / 3.81, 1.31 / 1.47 |
+| slow_cold | 0.007 | 19.24 / 19.25 | -17.0 / -16.9, -16.9 / -16.0 | 3.06 / 3.43, 1.14 / 1.29 |
+| fast_hot | 0.005 | 20.73 / 20.73 | -19.3 / -18.6, -18.6 / -17.8 | 3.92 / 4.27, 1.53 / 1.69 |
+
+The model's F - 1 is about 13% below the transistors'. It leaves out the bias block (mostly the servo, about 6% of F - 1 at typical), Q1's parasitic base resistance and the flicker noise of the emitter resistors. Its S11 is 0.1 to 1.1 dB better than the transistors' near 40 MHz, where the 200 ohm range's match depends most on the divider's parasitics.
 
 ## Layout rules
 
