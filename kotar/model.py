@@ -134,7 +134,6 @@ class Parameters:
     stage1_load_noise: object = 0.0
     fold_source_noise: object = 0.0
 
-
     @property
     def r2(self):
         """R2a plus R2b, which MR shorts in the 50 ohm range."""
@@ -259,7 +258,7 @@ def shunt_admittance(p, frequency):
     """Everything else at X: termination, range capacitor, pad and Q1.
 
     Q1's base-emitter branch sees only the error the loop leaves,
-    v_X / (1 + T), while its base-collector capacitance sees all of v_X.
+    (1 - a) v_X, while its base-collector capacitance sees all of v_X.
     """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     termination = 1 / (p.r_t + 1 / (s * p.c_t)) if p.c_t > 0 else 0
@@ -270,7 +269,7 @@ def shunt_admittance(p, frequency):
 
 def range_capacitor(p, frequency):
     """The 16.2 pF capacitor with its switch, on in the 50 ohm range and off in the other."""
-    if p.c_s <= 0:
+    if p.c_s <= 0 or (p.g_sw <= 0 and p.c_sw <= 0):
         return np.zeros(np.shape(frequency), dtype=complex)
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     switch = p.g_sw + s * p.c_sw
@@ -330,7 +329,7 @@ def response(p, frequency, vs=0, e=0, i_x=0, i_d=0, i_copy=0, i_folded=0, i_retu
 
     vs is the source voltage behind Rs at the pin, e a voltage in series
     with Q1's base (Rf's noise as Rf i, Q1's own, the stage 1 load's
-    referred through gm), i_x a current drawn from X, i_d a current into D,
+    through 1 / gm + re + Rf), i_x a current drawn from X, i_d a current into D,
     i_copy, i_folded and i_returned emitter currents of the copy and of
     the unit groups, and i_fold_source a current into F.
     """
@@ -363,7 +362,7 @@ def noise_sources(p, frequency=TONE):
     gm = p.gm if p.gm > 0 else np.inf
     termination = np.abs(1 / (p.r_t + 1 / (s * p.c_t))) ** 2 if p.c_t > 0 else 0
     switch = p.g_sw + s * p.c_sw
-    switched = np.abs(range_capacitor(p, frequency) / switch) ** 2 if p.c_s > 0 else 0
+    switched = np.abs(range_capacitor(p, frequency) / switch) ** 2 if p.g_sw > 0 else 0
     unit = unit_noise(p.unit_re, p.unit_rb, p.unit_device_re, p.unit_gm, p.unit_current,
                       p.temperature)
 
