@@ -44,11 +44,12 @@ echo "s11 r50: Q1 load drop $&q1_drop V, X $&x_level V"
 if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
   echo "s11 r50: ERROR operating point is not alive, no figure"
 else
+  * the sweep is the band, so the worst point includes both ends
   ac dec 40 1meg 40meg
   let zin = v(pin) / (-i(vsrc))
   let s11 = db((zin - 50) / (zin + 50))
   let s11_r50 = 100
-  meas ac s11_r50 max s11 from=1meg to=40meg > /dev/null
+  meas ac s11_r50 max s11 > /dev/null
   echo "s11_max_r50_db = $&s11_r50"
 end
 
@@ -63,11 +64,12 @@ echo "s11 r200: Q1 load drop $&q1_drop V, X $&x_level V"
 if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
   echo "s11 r200: ERROR operating point is not alive, no figure"
 else
+  * the sweep is the band, so the worst point includes both ends
   ac dec 40 1meg 40meg
   let zin = v(pin) / (-i(vsrc))
   let s11 = db((zin - 200) / (zin + 200))
   let s11_r200 = 100
-  meas ac s11_r200 max s11 from=1meg to=40meg > /dev/null
+  meas ac s11_r200 max s11 > /dev/null
   echo "s11_max_r200_db = $&s11_r200"
 end
 .endc
