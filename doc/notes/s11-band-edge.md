@@ -1,8 +1,8 @@
 # S11 bench left out the 40 MHz point
 
 The s11 bench took the worst S11 with `meas ac ... max s11 from=1meg to=40meg`.
-ngspice compared the last sweep point with 40 MHz in floating point and left
-it out, so the figure came from 38.4 MHz at most. S11 is worst at the top of
+That measure left out the last sweep point, 40 MHz, so the figure came from
+38.4 MHz at most. S11 is worst at the top of
 the band in both ranges, and at typical the bench printed -19.54 and -18.42 dB
 where 40 MHz gives -19.11 and -17.87 dB.
 
