@@ -11,7 +11,8 @@ every corner were read, the noise was broken down by device, independent decks
 were run against it, and slips were planted in a copy of the measurement code
 to see which ones its tests missed. Each suspected cause was then confirmed by
 one controlled change in a scratch copy. Rows 23 to 26 come from drawing
-the core, its DRC, its LVS and the benches on its extracted netlist.
+the core, its DRC, its LVS and the benches on its extracted netlist. Row 27
+comes from checking the model against the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +221,12 @@ the core, its DRC, its LVS and the benches on its extracted netlist.
      - DRC errors
      - Every cut of a level on one global pitch, each drawn once.
      - drc check of both configurations
+   * - 27
+     - The s11 bench's measure left out its last sweep point, 40 MHz, where S11
+       is worst in both ranges, and printed -19.54 / -18.42 dB at typical for
+       -19.11 / -17.87 dB.
+     - figures 0.4 to 0.6 dB optimistic
+     - The sweep is the band and the measure takes its largest value over the
+       whole sweep.
+     - s11 bench in both configurations, and the model bench's own transistor
+       S11 over the same band, which agrees with it
