@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/kotar.toml
 CORE_CONFIG := signoff/kotar_core.toml
 
-.PHONY: setup main test unit layout signoff tables plots datasheet-plots nodeset crossings
+.PHONY: setup main test unit layout signoff tables plots datasheet-plots curves nodeset crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk klayout
@@ -53,6 +53,13 @@ datasheet-plots: setup layout
 	$(PYTHON) tools/plot_curves.py thd $(DATASHEET)/thd_sweep/spec/thd_sweep --out doc/plots/thd_level_tt.png
 	$(PYTHON) tools/plot_curves.py startup $(DATASHEET)/transients/spec/startup_curve/tt --out doc/plots/startup_tt.png
 	$(PYTHON) tools/plot_curves.py overload $(DATASHEET)/transients/spec/overload_curve/tt --out doc/plots/overload_tt.png
+
+# model curves at typical against the transistors' own points, outside CI
+CURVES := build/curves
+curves: setup layout
+	signoff sim $(CONFIG) model --corner tt --out $(CURVES)
+	signoff sim $(CONFIG) noise --corner tt --out $(CURVES)_noise
+	$(PYTHON) tools/plot_model_curves.py $(CURVES)/spec/model/tt --noise $(CURVES)_noise/spec/noise/tt --out doc/plots
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := s11 gain thd vce startup loop ctrl

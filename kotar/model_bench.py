@@ -381,7 +381,9 @@ else
   let zin = v(pin) / (-i(vsrc))
   let vservo = v(xdut.vpf)
   wrdata gain_{name}.dat vpad vload zin vservo
-  noise v(vddx, outl) vsrc lin 1 5meg 5meg 1
+  noise v(vddx, outl) vsrc {NOISE_SWEEP}
+  * the swept noise leaves its integrated plot current, the spectrum before it
+  setplot previous
   wrdata noise_{name}.dat inoise_spectrum
   alter cshort {LOOP_SHORT}
   alter @vsrc[acmag] = 0
@@ -1080,6 +1082,35 @@ def build(design, folder, header, temperature):
                              temperature, transistor, log)
         ranges[name] = (p, transistor)
     return ranges, log.lines
+
+
+def run_conditions(header):
+    """Corner, supply and temperature that signoff wrote into a run's header."""
+    if not header.is_file():
+        raise BenchError(f"{header} is missing")
+    lines = header.read_text(errors="replace").splitlines()
+    corner = lines[0][1:].strip() if lines and lines[0].startswith("*") else ""
+    temperatures = [line.split()[1:] for line in lines if line.lower().startswith(".temp")]
+    supplies = [re.fullmatch(r"\.param\s+vdd\s*=\s*(\S+)", line.strip(), re.IGNORECASE)
+                for line in lines]
+    supplies = [match[1] for match in supplies if match]
+    if not corner or len(temperatures) != 1 or len(temperatures[0]) != 1 or len(supplies) != 1:
+        raise BenchError(f"{header.name} does not name one corner, one .temp and one vdd")
+    return corner, spice_number(supplies[0]), spice_number(temperatures[0][0])
+
+
+def rebuild(folder):
+    """Build the model again from a finished run of the bench, without simulating.
+
+    Returns the corner, supply and temperature, and the model and the
+    transistors by range, as build gives them.
+    """
+    folder = Path(folder)
+    header = folder / "header.spice"
+    corner, supply, celsius = run_conditions(header)
+    design = Design.read(folder / "cells.spice")
+    ranges, _ = build(design, folder, header, celsius + 273.15)
+    return (corner, supply, celsius), ranges
 
 
 def figures_of(ranges):

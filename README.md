@@ -92,6 +92,7 @@ Other targets:
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges (outside CI); the results are in `doc/crossings.rst` |
 | `make plots` | redraws the echo plot and the picture of the core's layout |
 | `make datasheet-plots` | runs the distortion sweep, the start-up and the overload benches at typical with the extracted core and redraws the three curves in `doc/plots` (outside CI) |
+| `make curves` | runs the model and noise benches at typical with the extracted core and redraws the model's gain, S11, noise figure and noise shares against the transistors' own points in `doc/plots` (outside CI, about 16 s) |
 | `make tables` | regenerates the npn13G2 fT and base-resistance table |
 
 ## Pins
@@ -197,13 +198,15 @@ The loop factor is T / (1 + T) corrected for Q1's own path: with the loop broken
 | simulation | gives |
 |---|---|
 | whole amplifier, operating point in each range | Q1's gm, Ic, Ib, rb and capacitances, re from its model card, the units' and copy's currents, Re and rb, n from Q5's current and Rf's, f from the folded units' share |
-| whole amplifier, AC and `.noise` | the transistor gain, S11 and noise figure, and the servo's output over X |
+| whole amplifier, AC and `.noise` from 0.5 to 500 MHz | the transistor gain, S11 and noise figure, and the servo's output over X |
 | whole amplifier, Tian's probe at B with X held by 10 uF | T(f) |
 | each group of the extracted core alone (Rf, R1, R2a, R2b, MR, termination, range capacitor, range switch), both ends held at the operating point and driven in turn | resistances, MR's on-resistance, node m's capacitance, the termination and the switched capacitor |
 | output stage alone, every pin held at the operating point | k(f) and alpha(f), its admittance at E, D and OUT, and the fold source's current per volt on its gate |
 | stage 1 load and fold source alone, `.noise` | their drain current noise |
 
 The bond wires, pad capacitances and load are read from `benches/fixture.inc`, and the estimated wiring from `cells/kotar.sp`. The bench exits with status 1 and prints no figure when a simulation fails, an operating point is not alive, or a file is missing or garbled. It takes about 7 s at one corner.
+
+`kotar.model_bench.rebuild(folder)` builds the parameters of both ranges again from a finished run folder of the bench, without simulating.
 
 | figure | meaning |
 |---|---|
@@ -222,6 +225,8 @@ From `signoff sim signoff/kotar.toml model --corner CORNER` on 24 December 2026,
 | fast_hot | 0.005 | 20.73 / 20.73 | -19.3 / -18.6, -18.6 / -17.8 | 3.92 / 4.27, 1.53 / 1.69 |
 
 The model's F - 1 is about 13% below the transistors'. It leaves out the bias block (mostly the servo, about 6% of F - 1 at typical), Q1's parasitic base resistance and the flicker noise of the emitter resistors. Its S11 is 0.1 to 1.1 dB better than the transistors' near 40 MHz, where the 200 ohm range's match depends most on the divider's parasitics.
+
+`make curves` draws the model's gain, S11 and noise figure from 0.5 to 100 MHz in both ranges, with the transistors' own gain and S11 at 1, 5, 20, 40 and 100 MHz and noise figure at 1, 5 and 20 MHz as markers (`doc/plots/model_gain_tt.png`, `model_s11_tt.png` and `model_nf_tt.png`), and the model's noise shares at 5 MHz beside the noise bench's device shares (`model_noise_shares_tt.png`). In its run of 24 December 2026 at tt with the extracted core, the largest differences at the check points are 0.21 dB of gain and 2.1 dB of S11 (200 ohm range), both at 100 MHz, and 3.4 dB of noise figure at 1 MHz in the 50 ohm range. The noise bench's deck run by hand at 1 MHz gives the bias block 62% of the output noise there (the servo alone 49%), and the model leaves that block out.
 
 ## Layout rules
 
