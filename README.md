@@ -15,12 +15,12 @@ KOTAR is the receive amplifier of a wearable ultrasound patch chip on IHP SG13G2
 
 ## Results
 
-Figures from `signoff run signoff/kotar.toml` and `signoff run signoff/kotar_core.toml` on 24 December 2026 (5.3 minutes on 8 cores, 29 CPU-minutes). Every bench simulates the core (Q1, its cascode, Rf, R1, R2a, R2b, MR, the termination and the switched capacitor) from its drawn and extracted layout, with capacitance from the extraction, and the other four blocks from their schematics. signoff's own table calls these "on the schematic", because four of the five blocks are schematics. The model is not built, so no figure is from the model. The gain row is the range over 20 mismatch samples at each corner.
+Figures from `signoff run signoff/kotar.toml` and `signoff run signoff/kotar_core.toml` on 24 December 2026 (5.6 minutes on 8 cores, 30 CPU-minutes). Every bench simulates the core (Q1, its cascode, Rf, R1, R2a, R2b, MR, the termination and the switched capacitor) from its drawn and extracted layout, with capacitance from the extraction, and the other four blocks from their schematics. signoff's own table calls these "on the schematic", because four of the five blocks are schematics. The model row compares the Python model with the transistors at each corner, and the datasheet (`doc/datasheet.md`) gives the model's own figures beside them. The gain row is the range over 20 mismatch samples at each corner.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| S11, 50 / 200 ohm range, 1 to 40 MHz | at most -10 dB | -19.5 / -18.4 | -17.3 / -16.5 | -18.9 / -18.2 | met, 6.5 dB to spare |
-| S11, 50 ohm range, drawn core alone in its own configuration | at most -10 dB | -19.5 | -17.3 | -18.9 | met |
+| S11, 50 / 200 ohm range, 1 to 40 MHz | at most -10 dB | -19.1 / -17.9 | -16.9 / -16.0 | -18.6 / -17.8 | met, 6.0 dB to spare |
+| S11, 50 ohm range, drawn core alone in its own configuration | at most -10 dB | -19.1 | -16.9 | -18.6 | met |
 | gain at 5 MHz, both ranges, over 20 mismatch samples | 18.5 to 21.5 dB | 19.81 to 20.03 | 19.10 to 19.32 | 20.59 to 20.81 | met, 0.6 dB to spare |
 | -3 dB bandwidth, 50 / 200 ohm range | at least 45 MHz | 84.9 / 84.4 | 327 / 304 | 65.3 / 65.4 | met, 20.3 MHz to spare |
 | noise figure at 5 MHz, 50 ohm | at most 4 dB (stretch 3) | 3.81 | 3.43 | 4.27 | missed at fast_hot, pending |
@@ -36,7 +36,7 @@ Figures from `signoff run signoff/kotar.toml` and `signoff run signoff/kotar_cor
 | power at typical | at most 20 mW | 19.36 | | | met |
 | echo gain, cable-fed / direct transducer | 18.5 to 21.5 dB | 19.94 / 19.94 | 19.23 / 19.23 | 20.72 / 20.72 | met |
 | range settling (stretch) | at most 200 ns | 85 | 85 | 86 | met |
-| model against transistors | at most 0.5 dB | | | | open (no model) |
+| model against transistors, gain at 5 MHz, both ranges | at most 0.5 dB | 0.006 | 0.007 | 0.005 | met |
 | least Vce while the 500 mVpp tones play (project row) | at least 0.4 V | 0.48 | 0.46 | 0.47 | met |
 | largest Vce at slow_cold with VDD at 2.625 V (project row) | at most 1.5 V | | 1.497 | | met |
 | largest drain-source / gate-source / gate-drain voltage of any LV device (project rows) | at most 1.32 V | 1.16 / 1.11 / 1.12 | 1.28 / 1.19 / 1.19 | 1.31 / 1.02 / 1.03 | met |
@@ -46,9 +46,9 @@ Figures from `signoff run signoff/kotar.toml` and `signoff run signoff/kotar_cor
 | level shifter: MR gate after RANGE (project row) | at most 20 ns | 1.97 | 2.09 | 1.97 | met |
 | LU.b and wide-metal spacing violations in the drawn core (project rows) | 0 | 0 / 0 | | | met |
 
-The drawn core passes the kit's DRC deck and matches its schematic in LVS (`signoff/kotar_core.toml`). Compared with the last run on the schematic core, every row moved by less than its margin. The largest move is 3.8 degrees more phase margin in the 200 ohm range at slow_cold. S11 at slow_cold is 0.3 dB better, and the overload recovery at fast_hot is 0.05 us longer.
+The drawn core passes the kit's DRC deck and matches its schematic in LVS (`signoff/kotar_core.toml`). Compared with the last run on the schematic core, every row moved by less than its margin. The largest move is 3.8 degrees more phase margin in the 200 ohm range at slow_cold. The overload recovery at fast_hot is 0.05 us longer. S11 reads 0.1 to 0.5 dB worse than before only because the s11 bench now includes its 40 MHz point (`doc/notes/s11-band-edge.md`).
 
-The echo through both transducer models at typical, from the schematic (`make plots`): the load is a copy of the pad burst scaled by 9.94 and delayed 2.2 ns, with a fit residual of 0.19%, no clipping and no ringing after the burst.
+The echo through both transducer models at typical, with the extracted core (`make plots`): the load is a copy of the pad burst scaled by 9.94 and delayed 2.2 ns, with a fit residual of 0.19%, no clipping and no ringing after the burst. The datasheet, `doc/datasheet.md`, gives the electrical characteristics, the curves and how to use KOTAR.
 
 ![Echo at typical](doc/plots/main_tt.png)
 

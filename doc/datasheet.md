@@ -1,0 +1,150 @@
+# KOTAR datasheet
+
+KOTAR is the receive amplifier of a wearable ultrasound patch chip on IHP SG13G2. It amplifies the echo from a piezoelectric transducer by 20 dB into the 1 kohm, 2 pF input of the next stage, with an input impedance that resistors alone set to 50 ohm (a transducer fed through a cable) or 200 ohm (a transducer on the patch). The gain and the match are flat from 1 to 40 MHz.
+
+## Design
+
+KOTAR is a dual-loop, resistive indirect-feedback power-to-current amplifier built around npn13G2. The input device Q1 (five npn13G2 Nx=10 under an HV cascode) senses the pad voltage at X against its emitter E, and a Miller-compensated second stage drives the base line B of nine identical output units. Eight of them feed their emitter current back into Rf (11.1 ohm) at E, which is series feedback. Half of those eight are folded into D, where R1 (D to VSS) and R2 (D to X) return a set fraction of their current to the input, which is current feedback. The ninth unit is a copy that drives the load, so the load current is one ninth of the current in Rf.
+
+```
+ IN ─1nH─ X ──┬── Q1 (5 x Nx=10) ── M2 ── C2 ── stage 2, Cc + Rz ── B ──┬── Q3A x4 ─ casc ─ F ── M4 fold ─┐
+              │   │E                                                   ├── Q3B x4 ─ casc ─ sense ─ servo │
+              │   Rf 11.1 ohm ── VSS                                   └── Q5  x1 ─ casc ─ OUT ─ load    │
+              │                     every unit has its own 1.67 kohm Re to E                            │
+              ├── 50 ohm + 5.4 pF to VSS                                                                │
+              ├── 16.2 pF, switched to VSS in the 50 ohm range                                          │
+              └── R2b ──┬── R2a ── D ─────────────────────────────────────────────────────────────────┘
+                 MR ────┘ (RANGE=0)     D ── R1 ── VSS
+```
+
+With the copy ratio n = 1/8 and the folded fraction f = 1/2, the load current is i_out = v_X n / ((1 + n) Rf) and the input impedance is Zin = (R1 + R2)(1 + n) Rf / ((1 + n) Rf + f k R1), where k (about 0.95) is the fold's current gain. RANGE changes only R2: MR shorts R2b in the 50 ohm range. Both follow from the RPIA paper, section III, with the copy ratio written out.
+
+A servo holds the output units' current to a multiple of the 50 uA reference, with its crossover near 90 kHz, far below the band. Every npn13G2 sits under a MOS cascode whose gate follows a replica of its emitter, so that no npn13G2 sees more than 1.5 V between collector and emitter, also during start-up and power-down.
+
+KOTAR has no clocked logic. RANGE and PD are static levels, which thick-oxide inverters shift from DVDD to VDD, so the logic checks of the specification (a self-checking bench, a reset test in Icarus, the kit's OpenROAD flow) have nothing to judge.
+
+## Pins
+
+| pin | level | function |
+|---|---|---|
+| VDD | 2.375 to 2.625 V | analog supply |
+| VSS | 0 V | ground, and the return of Rf |
+| DVDD | 1.08 to 1.32 V | level of RANGE and PD |
+| IN | about 0.84 V DC | input pad, AC coupled by the source |
+| OUT | about VDD - 0.33 V DC | current output into the load, which returns to VDD |
+| IREF | about 1.4 V | 50 uA reference current drawn out of the pin |
+| RANGE | DVDD logic | 0: 50 ohm match, 1: 200 ohm match |
+| PD | DVDD logic | 1: power-down |
+
+## Operating conditions
+
+| parameter | min | typical | max | unit |
+|---|---|---|---|---|
+| VDD | 2.375 | 2.5 | 2.625 | V |
+| DVDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| IREF, drawn out of the pin | | 50 | | uA |
+| source resistance, 50 ohm range | | 50 | | ohm |
+| source resistance, 200 ohm range | | 200 | | ohm |
+| load, from OUT to VDD | | 1 kohm in parallel with 2 pF | | |
+| bond wire at every pad | | 1 | | nH |
+
+The three corners are tt (typical devices and passives, 2.5 V, 27 C), slow_cold (ss devices, worst-case passives and npn, 2.375 V, -20 C) and fast_hot (ff devices, best-case passives and npn, 2.625 V, 85 C).
+## Electrical characteristics
+
+Over the three corners, from `signoff run` of `signoff/kotar.toml` and `signoff/kotar_core.toml` on 24 December 2026, the run whose figures the README's table gives. Transistor figures come from the extracted core with the other four blocks' schematics, and the model's from `kotar/model.py` with its parameters from block simulations at the same corner (the model bench). Min and max are over the corners, and over 20 mismatch samples at each corner where the row says so. Typical is tt.
+
+| parameter | conditions | min | typical | max | unit | from |
+|---|---|---|---|---|---|---|
+| gain, pad to load | 5 MHz, either range, 20 mismatch samples a corner | 19.10 | 19.96 | 20.81 | dB | extracted core |
+| gain, pad to load | 5 MHz, either range | 19.24 | 19.95 | 20.73 | dB | model |
+| -3 dB bandwidth | 50 ohm range | 65.3 | 84.9 | 327 | MHz | extracted core |
+| -3 dB bandwidth | 200 ohm range | 65.4 | 84.4 | 304 | MHz | extracted core |
+| worst S11, 1 to 40 MHz | 50 ohm range, 50 ohm source | -19.1 | -19.1 | -16.9 | dB | extracted core |
+| worst S11, 1 to 40 MHz | 50 ohm range, 50 ohm source | -19.6 | -19.6 | -17.0 | dB | model |
+| worst S11, 1 to 40 MHz | 200 ohm range, 200 ohm source | -17.9 | -17.9 | -16.0 | dB | extracted core |
+| worst S11, 1 to 40 MHz | 200 ohm range, 200 ohm source | -19.0 | -19.0 | -16.9 | dB | model |
+| noise figure | 5 MHz, 50 ohm source at 290 K | 3.43 | 3.81 | 4.27 | dB | extracted core |
+| noise figure | 5 MHz, 50 ohm source at 290 K | 3.06 | 3.47 | 3.92 | dB | model |
+| noise figure | 5 MHz, 200 ohm source at 290 K | 1.29 | 1.46 | 1.69 | dB | extracted core |
+| noise figure | 5 MHz, 200 ohm source at 290 K | 1.14 | 1.31 | 1.53 | dB | model |
+| THD | 5 MHz, 500 mVpp on the load, 50 ohm range | -47.8 | -47.5 | -44.4 | dBc | extracted core |
+| THD | 5 MHz, 500 mVpp on the load, 200 ohm range | -46.5 | -46.5 | -43.5 | dBc | extracted core |
+| echo gain | 5 MHz burst through either transducer model | 19.23 | 19.94 | 20.72 | dB | extracted core |
+| phase margin, signal loop | 50 ohm range, worst of five source cases | 54.5 | 67.9 | | deg | extracted core |
+| phase margin, signal loop | 200 ohm range, worst of three source cases | 53.7 | 75.6 | | deg | extracted core |
+| phase margin, bias loop | | 88.8 | 89.2 | | deg | extracted core |
+| settling after the supply ramp | supply current within 1%, OUT within 5 mV | | 7.4 | 7.4 | us | extracted core |
+| settling after PD release | also after a ramp with PD high | | 8.1 | 8.7 | us | extracted core |
+| output settling after a RANGE change | within 1% of the final amplitude | | 85 | 86 | ns | extracted core |
+| overload recovery | 2 us burst of more than five times full scale, level within 1% and gain within 0.1 dB | 4.3 | 5.35 | 6.4 | us | extracted core |
+| largest Vce of any npn13G2 | start-up, PD pulse, full swing | | 1.45 | 1.48 | V | extracted core |
+| largest Vce of any npn13G2 | slow_cold at VDD 2.625 V | | | 1.497 | V | extracted core |
+| power | VDD and DVDD, with the output current through the load | | 19.36 | | mW | extracted core |
+| supply current in power-down | PD high | 248 | 248 | 252 | uA | extracted core |
+| model against transistors | gain at 5 MHz, both ranges | | 0.006 | 0.007 | dB | model and extracted core |
+
+The noise figure in the 50 ohm range misses its 4 dB limit at fast_hot (4.27 dB) and the overload recovery its own 5 us limit at tt and fast_hot. Both are listed in `signoff/pending` with three recorded attempts each.
+
+## Curves
+
+Every curve is at tt (2.5 V, 27 C). Lines from the model are checked against the transistors at the marked points, and the differences are printed beside them.
+
+Gain against frequency in both ranges, from the model, with the transistors' gain at 1, 5, 20, 40 and 100 MHz (`make curves`). The two agree within 0.04 dB up to 40 MHz and within 0.21 dB at 100 MHz.
+
+![Gain against frequency](plots/model_gain_tt.png)
+
+S11 against frequency in both ranges, from the model, with the transistors' S11 at the same points. In the band the model reads up to 1.1 dB better than the transistors, at 40 MHz in the 200 ohm range.
+
+![S11 against frequency](plots/model_s11_tt.png)
+
+Noise figure against frequency, from the model, with the transistors' at 1, 5 and 20 MHz. At 5 MHz the model reads 0.34 dB (50 ohm) and 0.15 dB (200 ohm) low, because it leaves out the bias block. Below 2 MHz the transistors' noise figure rises steeply, to about 7.3 dB at 1 MHz in the 50 ohm range, and the model does not follow (`doc/notes/servo-noise-low-band.md`).
+
+![Noise figure against frequency](plots/model_nf_tt.png)
+
+Each source's share of F - 1 at 5 MHz, from the model and from the transistors' noise bench.
+
+![Noise shares](plots/model_noise_shares_tt.png)
+
+THD against output level at 5 MHz, from the transistors (`make datasheet-plots`). THD reaches -40 dBc at 545 mVpp (50 ohm range) and 537 mVpp (200 ohm range), so the rated 500 mVpp has less than 1 dB of level to spare. The load cannot swing beyond about 0.7 Vpp, because OUT idles 0.33 V below VDD.
+
+![THD against output level](plots/thd_level_tt.png)
+
+The echo through both transducer models, from the transistors (`make plots`). The load is a copy of the pad burst scaled by 9.94 and delayed 2.2 ns.
+
+![Echo](plots/main_tt.png)
+
+Supply current and output after the supply ramp and after a PD release, from the transistors (`make datasheet-plots`).
+
+![Start-up and PD release](plots/startup_tt.png)
+
+Pad and load voltage around an overload burst and the recovery after it, from the transistors (`make datasheet-plots`).
+
+![Overload recovery](plots/overload_tt.png)
+
+The drawn core (`make plots`), 134 by 195 um. The README's Layout section lists its rows.
+
+![Layout of the core](plots/kotar_core_layout.png)
+
+## How to use it
+
+**Input.** The source must be AC coupled to IN, because IN sits at about 0.84 V, one Vbe above E. The benches use 10 nF behind the reference resistor and the transducer's own C0. The input is terminated above the band by 51 ohm and 5.4 pF to VSS, so the current loop stays bounded when IN is open.
+
+**Reference.** Draw 50 uA out of IREF, which sits at about 1.4 V, with a current source. Every bias current of KOTAR scales with it, and the servo holds the output units' current to it.
+
+**RANGE.** RANGE low selects the 50 ohm match, RANGE high the 200 ohm match. It is a static DVDD level. The MR gate follows RANGE within 2.1 ns, and the output amplitude settles within 1% of its final value within 86 ns of a change, also during a tone. Change RANGE between echoes, not during one you want to keep.
+
+**Power-down.** PD high stops every current except the reference, the servo's preset and a 10 uA trickle in the output units, about 250 uA from VDD in all. After PD falls, the output is within 5 mV and the supply current within 1% of their final values within 8.7 us at the slowest corner. Release PD at least 10 us before the first echo you want to keep.
+
+**Overload.** A transmit pulse that reaches IN through the transducer drives the output into clipping. The load is back within 1% of its idle level 5.35 us after a 2 us burst of more than five times full scale at typical and 6.4 us at fast_hot, which misses the project's own 5 us row, listed as open in `signoff/pending`. No oscillation remains after the burst (18 uVpp at most on the load).
+
+**Output level.** OUT idles 0.33 V below VDD, and the load voltage cannot change sign, so the load swings at most about 0.7 Vpp. Distortion rises quickly above 500 mVpp, as the THD curve shows, so keep the echo at the pad below 50 mVpp for the rated THD.
+
+## What is not checked
+
+- The wiring resistance inside the core. The extraction carries capacitance only. The hand calculation of the metal and vias in series with Rf (0.62% of Rf) is the only figure for it.
+- The other four blocks as drawn. They are simulated from their schematics with estimated loads for the runs between blocks, and have no layout, DRC or LVS.
+- Antenna rules and metal density, which the sign-off leaves to the chip.
+- Voltages across devices beyond the project's own rows (Vce of every npn13G2, the LV devices' terminal voltages).
+- Noise of the bias and the reference source, ESD at the pads, and the time-gain-control stage that a later phase adds.
+- Corners other than the three, except for the crossings in `doc/crossings.rst`, which were run once outside CI on the schematic core.
