@@ -79,13 +79,6 @@ def read_input_noise(path, rows=2):
     return data[:, 0], data[:, 1]
 
 
-def at_tone(frequency, values, path):
-    nearest = int(np.argmin(np.abs(frequency - TONE)))
-    if abs(frequency[nearest] / TONE - 1) > 1e-6:
-        raise MeasureError(f"{Path(path).name} has no point at 5 MHz")
-    return values[nearest]
-
-
 def nf_db_at(frequency, inoise, resistance, points):
     """Noise figure at points, the noise power interpolated in log-log."""
     density = Sampled(frequency, inoise**2)(points).real
@@ -334,7 +327,7 @@ def compare_shares(ranges, folder):
                             transistors=transistor_shares(folder / f"noise_shares_{case}.txt",
                                                           groups))
         path = folder / f"noise_{case}.dat"
-        inoise = at_tone(*read_input_noise(path, rows=1), path)
+        inoise = model_bench.at_tone(*read_input_noise(path, rows=1), path)
         source = 4 * measure.BOLTZMANN * measure.NOISE_TEMPERATURE * RESISTANCE[case]
         totals[case] = dict(model=float(np.real(model.noise_factor(p, TONE))) - 1,
                             transistors=inoise**2 / source)
