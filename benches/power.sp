@@ -21,24 +21,15 @@ xdut in out iref range pd vdd dvdd vss kotar
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 save vdd#branch vdvdd#branch vddx dvddx
 
-* settle, then average over 40 to 45 us
+* settle, keeping 39 to 45 us for the average over 40 to 45 us
 echo power: ramp and settle to 40 us
-tran 1n 45u 0 4n uic
+tran 1n 45u 39u 4n uic
 let supply_power = -v(vddx) * i(vdd) - v(dvddx) * i(vdvdd)
 let supply_current = -i(vdd)
-
-* Preset both, because a failed measure keeps the old value.
-let power_avg = -1
-let idd_avg = -1
-meas tran power_avg avg supply_power from=40u to=45u > /dev/null
-meas tran idd_avg avg supply_current from=40u to=45u > /dev/null
-
-* print the figures
-let power_mw = power_avg * 1e3
-let idd_ma = idd_avg * 1e3
-echo power_mw = $&power_mw
-echo idd_ma = $&idd_ma
+wrdata power.dat supply_power supply_current
 .endc
 .end

@@ -1056,15 +1056,21 @@ def environment():
     return folder, header, Path(os.environ["SIGNOFF_NETLIST"]), celsius + 273.15
 
 
+def progress(message):
+    print(f"model: {message}", flush=True)
+
+
 def simulate(design, folder, header):
     """Run the whole amplifier, then the blocks at its operating point."""
     notes = []
+    progress("simulating the whole amplifier (amplifier.sp)")
     seconds = run_ngspice(folder, "amplifier.sp", amplifier_deck(design, header))
     notes.append(f"amplifier.sp: {seconds:.1f} s")
     operating_points = {name: operating_point(folder, name) for name, _, _ in RANGES}
     for deck_name, text in (("passives.sp", passives_deck(design, header, operating_points)[0]),
                             ("output.sp", output_deck(design, header, operating_points)),
                             ("noise.sp", noise_deck(design, header, operating_points))):
+        progress(f"simulating the blocks at the operating point ({deck_name})")
         seconds = run_ngspice(folder, deck_name, text)
         notes.append(f"{deck_name}: {seconds:.1f} s")
     return notes
@@ -1077,6 +1083,7 @@ def build(design, folder, header, temperature):
     _, columns = passives_deck(design, header, operating_points)
     ranges = {}
     for name, _, resistance in RANGES:
+        progress(f"building the model of the {name} range")
         transistor = transistor_figures(folder, name, resistance)
         p = build_parameters(design, folder, name, resistance, operating_points[name], columns,
                              temperature, transistor, log)

@@ -115,6 +115,7 @@ THD_COLUMNS = ("vload", "vd", "im4", "vsdmf", "vsdm4",
                "vceq3a1", "vceq3a2", "vceq3a3", "vceq3a4")
 THD_SWING = 0.5
 THD_SWING_TOLERANCE = 0.05
+THD_END = 36e-6
 
 
 def thd(folder):
@@ -124,6 +125,7 @@ def thd(folder):
         path = folder / f"thd_{case}.dat"
         _, data = read_wrdata(path, "time", rows=10, names=THD_COLUMNS)
         time = data[:, 0]
+        check_end(path, time, THD_END)
         with reading(path):
             amplitudes = measure.harmonics(time, data[:, 1], TONE)
             start = time[-1] - 10 * PERIOD
@@ -599,6 +601,7 @@ def tone_distortion(path):
     """Return the load swing in Vpp and the THD in dBc over the last 10 periods."""
     _, data = read_wrdata(path, "time", rows=10, names=["vload"])
     time, vload = data.T
+    check_end(path, time, THD_END)
     with reading(path):
         amplitudes = measure.harmonics(time, vload, TONE)
         start = time[-1] - 10 * PERIOD
@@ -618,6 +621,23 @@ def thd_sweep(folder):
     return figures, notes
 
 
+POWER_START = 40e-6
+POWER_END = 45e-6
+
+
+def power(folder):
+    """Idle power and VDD current, averaged over 40 to 45 us after the ramp."""
+    path = folder / "power.dat"
+    _, data = read_wrdata(path, "time", names=["supply_power", "supply_current"])
+    time, supply_power, supply_current = data.T
+    check_end(path, time, POWER_END)
+    with reading(path):
+        watts = measure.mean_over(time, supply_power, POWER_START, POWER_END)
+        amperes = measure.mean_over(time, supply_current, POWER_START, POWER_END)
+    note = f"{path.name}: averaged over {POWER_START * 1e6:g} to {POWER_END * 1e6:g} us"
+    return [("power_mw", watts * 1e3), ("idd_ma", amperes * 1e3)], [note]
+
+
 BENCHES = {
     "gain": gain,
     "thd": thd,
@@ -629,6 +649,7 @@ BENCHES = {
     "main": main_function,
     "overload": overload,
     "thd_sweep": thd_sweep,
+    "power": power,
 }
 
 

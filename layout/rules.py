@@ -168,6 +168,8 @@ def parse(argv):
 
 def check_netlist(path, cell):
     """Fail unless the netlist defines the cell, so the figures belong to the layout that was extracted."""
+    if not path.strip():
+        raise RuleError("the netlist path is empty (is SIGNOFF_NETLIST set?)")
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as error:
@@ -182,7 +184,7 @@ def main(argv=None):
     try:
         progress(f"reading {args.gds}")
         layout, top = load(args.gds, args.cell)
-        if args.netlist:
+        if args.netlist is not None:
             progress(f"checking that {args.netlist} holds {top.name}")
             check_netlist(args.netlist, top.name)
 

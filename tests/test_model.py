@@ -440,3 +440,56 @@ def test_late_failure_prints_no_figure(tmp_path, monkeypatch, capsys):
     assert "not numeric" in err
     assert not figure_lines(out)
     assert "amplifier.sp" not in out
+
+
+# Bench: the figures
+
+
+def sweep():
+    return 0.5e6 * 10 ** (np.arange(121) / 40)
+
+
+def transistor(gain_db, zin=50.0, nf_db=3.0, s11_max_db=-20.0):
+    frequency = sweep()
+    ones = np.ones_like(frequency)
+    gain = 10 ** (gain_db / 20) * ones
+    return model_bench.Transistor(frequency, gain, zin * ones, 0 * ones, gain_db, s11_max_db,
+                                  nf_db)
+
+
+@pytest.mark.parametrize("errors", [(0.5, -0.8), (-0.8, 0.5)], ids=["r200_worst", "r50_worst"])
+def test_gain_error_is_the_largest_difference_of_either_sign(errors):
+    ranges = {}
+    for (name, p), error in zip((("r50", ideal()), ("r200", two_hundred())), errors):
+        ranges[name] = (p, transistor(float(model.gain_db(p, TONE)) - error))
+    figures, notes = model_bench.figures_of(ranges)
+    figures = dict(figures)
+    print(f"errors {errors}: gain_error_db {figures['gain_error_db']:.3f}")
+    assert figures["gain_error_db"] == pytest.approx(0.8, abs=1e-9)
+    for name, (p, measured) in ranges.items():
+        assert figures[f"model_gain_{name}_db"] == pytest.approx(float(model.gain_db(p, TONE)))
+        assert figures[f"transistor_gain_{name}_db"] == measured.gain_db
+        assert figures[f"model_s11_max_{name}_db"] == model.worst_s11_db(p, 1e6, 40e6)[0]
+        assert figures[f"transistor_nf_{name}_db"] == 3.0
+    assert any("shares of F - 1" in note for note in notes)
+
+
+def test_figures_refuse_a_figure_that_is_not_finite():
+    ranges = {"r50": (ideal(), transistor(20.0, nf_db=float("nan")))}
+    with pytest.raises(BenchError, match="transistor_nf_r50_db is not finite"):
+        model_bench.figures_of(ranges)
+
+
+@pytest.mark.parametrize("end", [1e6, 40e6], ids=["low_end", "high_end"])
+def test_transistor_s11_includes_the_band_ends(tmp_path, end):
+    # The input impedance doubles exactly at one band end, where no sweep point lies,
+    # and falls back to 50 ohm steeply inside the band.
+    frequency = sweep()
+    zin = 50 * (1.001 + (frequency / end) ** (20 if end > 5e6 else -20))
+    ones = np.ones_like(frequency)
+    write_complex(tmp_path / "gain_r50.dat", ["vpad", "vload", "zin", "vservo"], frequency,
+                  [ones, 10 * ones, zin, 0 * ones])
+    (tmp_path / "noise_r50.dat").write_text(" frequency inoise_spectrum\n 5.0e6 1.0e-9\n")
+    figures = model_bench.transistor_figures(tmp_path, "r50", 50.0)
+    print(f"worst S11 {figures.s11_max_db:.3f} dB with the end at {end / 1e6:g} MHz")
+    assert figures.s11_max_db == pytest.approx(20 * np.log10(50 / 150), abs=0.15)

@@ -177,16 +177,20 @@ THD_LEVELS = {
 }
 
 
-def write_thd(folder, case, harmonics=(), swing=0.5, stop=2.4e-6, largest=1e-9, order=None):
+THD_START = 33.6e-6
+
+
+def write_thd(folder, case, harmonics=(), swing=0.5, stop=36e-6, largest=1e-9, order=None,
+              start=THD_START):
     """Write thd_CASE.dat with a load tone of swing Vpp and (order, level) harmonics.
 
     Every column dips early, before the last 10 periods, so a figure taken
     over the whole record would show it.
     """
     levels = THD_LEVELS[case]
-    time = ragged_grid(stop, 0.2e-9, largest, seed=len(case))
+    time = ragged_grid(stop, 0.2e-9, largest, seed=len(case), start=start)
     phase = OMEGA * time
-    early = np.exp(-(((time - 0.2e-6) / 20e-9) ** 2))
+    early = np.exp(-(((time - start - 0.2e-6) / 20e-9) ** 2))
     columns = {
         "vload": 0.9 + swing / 2 * (np.sin(phase) + sum(level * np.sin(k * phase + k)
                                                         for k, level in harmonics)) - early,
@@ -219,15 +223,16 @@ def test_thd_bench(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("case", ["r50", "r200"])
-@pytest.mark.parametrize("stop, largest, message", [
-    (1.9e-6, 1e-9, "periods need"),
-    (2.4e-6, 8e-9, "time step"),
+@pytest.mark.parametrize("start, stop, largest, message", [
+    (34.1e-6, 36e-6, 1e-9, "periods need"),
+    (THD_START, 35.9e-6, 1e-9, "before its planned end at 36 us"),
+    (THD_START, 36e-6, 8e-9, "time step"),
 ])
-def test_thd_bench_refuses_short_or_coarse_records(tmp_path, monkeypatch, capsys, case, stop,
-                                                   largest, message):
+def test_thd_bench_refuses_short_or_coarse_records(tmp_path, monkeypatch, capsys, case, start,
+                                                   stop, largest, message):
     write_thd(tmp_path, "r50", [(2, 0.01)])
     write_thd(tmp_path, "r200", [(2, 0.01)])
-    write_thd(tmp_path, case, [(2, 0.01)], stop=stop, largest=largest)
+    write_thd(tmp_path, case, [(2, 0.01)], stop=stop, largest=largest, start=start)
     code, figures, _, err = run("thd", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
     assert f"thd_{case}.dat" in err and message in err
@@ -263,9 +268,9 @@ def test_thd_bench_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
 # Distortion against level
 
 
-def write_sweep(folder, case, swing, harmonics=(), stop=2.4e-6, largest=1e-9):
+def write_sweep(folder, case, swing, harmonics=(), stop=36e-6, largest=1e-9, start=THD_START):
     """Write thd_sweep_CASE.dat with a load tone of swing Vpp and (order, level) harmonics."""
-    time = ragged_grid(stop, 0.2e-9, largest, seed=len(case) + 3)
+    time = ragged_grid(stop, 0.2e-9, largest, seed=len(case) + 3, start=start)
     phase = OMEGA * time
     tone = np.sin(phase) + sum(level * np.sin(k * phase + k) for k, level in harmonics)
     write_wrdata(folder / f"thd_sweep_{case}.dat", ["time", "vload"],
@@ -304,13 +309,14 @@ def test_thd_sweep_bench_refuses_bad_files(tmp_path, monkeypatch, capsys, garble
     assert message in err
 
 
-@pytest.mark.parametrize("stop, largest, message", [
-    (1.9e-6, 1e-9, "periods need"),
-    (2.4e-6, 8e-9, "time step"),
+@pytest.mark.parametrize("start, stop, largest, message", [
+    (34.1e-6, 36e-6, 1e-9, "periods need"),
+    (THD_START, 35.9e-6, 1e-9, "before its planned end at 36 us"),
+    (THD_START, 36e-6, 8e-9, "time step"),
 ])
-def test_thd_sweep_bench_refuses_short_or_coarse_records(tmp_path, monkeypatch, capsys, stop,
-                                                         largest, message):
-    write_sweep(tmp_path, "r50", 0.3, [(2, 0.01)], stop=stop, largest=largest)
+def test_thd_sweep_bench_refuses_short_or_coarse_records(tmp_path, monkeypatch, capsys, start,
+                                                         stop, largest, message):
+    write_sweep(tmp_path, "r50", 0.3, [(2, 0.01)], stop=stop, largest=largest, start=start)
     write_sweep(tmp_path, "r200", 0.7, [(3, 0.05)])
     code, figures, _, err = run("thd_sweep", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
@@ -1031,3 +1037,42 @@ def test_gain_bench_refuses_swapped_columns(tmp_path, monkeypatch, capsys):
     code, figures, _, err = run("gain", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
     assert "not complex vpad and vload" in err
+
+
+# Idle power
+
+
+def write_power(folder, stop=45e-6, names=("time", "supply_power", "supply_current")):
+    """Write power.dat with 20 mW and 8 mA from 40 us, after a start-up surge."""
+    time = ragged_grid(stop, 1e-9, 4e-9, seed=7, start=39e-6, corners=[40e-6])
+    surge = time < 40e-6
+    columns = {
+        "supply_power": np.where(surge, 0.1, 0.020 + 0.004 * np.sin(2 * np.pi * 1e6 * time)),
+        "supply_current": np.where(surge, 0.04, 0.008),
+    }
+    write_wrdata(folder / "power.dat", names, [time] + [columns[name] for name in names[1:]])
+
+
+def test_power_bench(tmp_path, monkeypatch, capsys):
+    write_power(tmp_path)
+    code, figures, _, _ = run("power", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["power_mw"] == pytest.approx(20.0, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(8.0, abs=0.01)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"stop": 44e-6}, "before its planned end at 45 us"),
+    ({"names": ("time", "supply_current", "supply_power")}, "has the columns"),
+])
+def test_power_bench_refuses_bad_records(tmp_path, monkeypatch, capsys, options, message):
+    write_power(tmp_path, **options)
+    code, figures, _, err = run("power", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "power.dat" in err and message in err
+
+
+def test_power_bench_fails_without_a_record(tmp_path, monkeypatch, capsys):
+    code, figures, _, err = run("power", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "power.dat is missing" in err

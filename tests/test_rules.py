@@ -220,3 +220,10 @@ def test_netlist_unusable(tmp_path, text):
     code, figures, errors = run(path, "--netlist", str(netlist))
     assert code != 0 and not figures
     assert "netlist" in errors
+
+
+def test_netlist_empty(tmp_path):
+    path = cases.beside(tmp_path, "netlist", "metal1", 0.31, 1.1, 0.22, 0.2)
+    code, figures, errors = run(path, "--netlist", "")
+    assert code != 0 and not figures
+    assert "netlist path is empty" in errors
