@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/kotar.toml
 CORE_CONFIG := signoff/kotar_core.toml
 
-.PHONY: setup main test unit layout signoff tables plots datasheet-plots curves nodeset crossings
+.PHONY: setup main test unit layout signoff tables plots datasheet-plots curves nodeset crossings iref
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk klayout
@@ -71,3 +71,11 @@ crossings: setup layout
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ss_passives_fast -j 4 --out build/crossings/ss_passives_fast | tee build/crossings/ss_passives_fast.log
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ff_passives_slow -j 4 --out build/crossings/ff_passives_slow | tee build/crossings/ff_passives_slow.log
 	$(PYTHON) tools/crossings_table.py --benches "$(CROSSING_BENCHES)" --config $(CROSSING_CONFIG)
+
+# gain, IREF pin voltage and supply current at 45, 50 and 55 uA, outside CI
+IREF_SHIFTS := -5u,0,5u
+iref: setup layout
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(DATASHEET_CONFIG) iref --corner $$corner --at iref_shift=$(IREF_SHIFTS) -j 3 \
+	    --out $(DATASHEET)/iref_$$corner | tee $(DATASHEET)/iref_$$corner.log || exit 1; \
+	done

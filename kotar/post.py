@@ -638,6 +638,29 @@ def power(folder):
     return [("power_mw", watts * 1e3), ("idd_ma", amperes * 1e3)], [note]
 
 
+IREF_COLUMNS = ("vload", "vpad", "vpin", "idd")
+
+
+def iref(folder):
+    """Gain at 5 MHz, IREF's pin voltage and the supply current at one reference current."""
+    path = folder / "iref.dat"
+    _, data = read_wrdata(path, "time", rows=10, names=IREF_COLUMNS)
+    time = data[:, 0]
+    check_end(path, time, THD_END)
+    with reading(path):
+        start = time[-1] - 10 * PERIOD
+        check_steps(path, time, start, time[-1])
+        load = measure.harmonics(time, data[:, 1], TONE)[0]
+        pad = measure.harmonics(time, data[:, 2], TONE)[0]
+        if pad <= 0 or load <= 0:
+            raise MeasureError("the pad or the load carries no 5 MHz tone")
+        pin = measure.mean_over(time, data[:, 3], start, time[-1])
+        current = measure.mean_over(time, data[:, 4], start, time[-1])
+    figures = [("iref_gain_r50_db", 20 * np.log10(load / pad)),
+               ("iref_pin_v", pin), ("iref_idd_ma", current * 1e3)]
+    return figures, [f"{path.name}: {load * 2e3:.4g} mVpp on the load"]
+
+
 BENCHES = {
     "gain": gain,
     "thd": thd,
@@ -650,6 +673,7 @@ BENCHES = {
     "overload": overload,
     "thd_sweep": thd_sweep,
     "power": power,
+    "iref": iref,
 }
 
 

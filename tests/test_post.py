@@ -1076,3 +1076,36 @@ def test_power_bench_fails_without_a_record(tmp_path, monkeypatch, capsys):
     code, figures, _, err = run("power", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
     assert "power.dat is missing" in err
+
+
+# Reference current
+
+
+def write_iref(folder, gain=10.0, stop=36e-6, names=("time", "vload", "vpad", "vpin", "idd")):
+    """Write iref.dat with a 5 MHz pad tone, the load at gain times it, 1.4 V and 7.7 mA."""
+    time = ragged_grid(stop, 0.2e-9, 1e-9, seed=11, start=THD_START)
+    pad = 5e-3 * np.sin(OMEGA * time)
+    columns = {"vload": 0.33 + gain * pad, "vpad": 0.8 + pad,
+               "vpin": 1.4 + 0 * time, "idd": 7.7e-3 + 0 * time}
+    write_wrdata(folder / "iref.dat", names, [time] + [columns[name] for name in names[1:]])
+
+
+def test_iref_bench(tmp_path, monkeypatch, capsys):
+    write_iref(tmp_path, gain=9.0)
+    code, figures, _, _ = run("iref", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["iref_gain_r50_db"] == pytest.approx(20 * np.log10(9.0), abs=0.01)
+    assert figures["iref_pin_v"] == pytest.approx(1.4, abs=1e-6)
+    assert figures["iref_idd_ma"] == pytest.approx(7.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"stop": 35.9e-6}, "before its planned end at 36 us"),
+    ({"names": ("time", "vpad", "vload", "vpin", "idd")}, "has the columns"),
+    ({"gain": 0.0}, None),
+])
+def test_iref_bench_refuses_bad_records(tmp_path, monkeypatch, capsys, options, message):
+    write_iref(tmp_path, **options)
+    code, figures, _, err = run("iref", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "iref" in err and (message is None or message in err)
