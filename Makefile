@@ -75,7 +75,9 @@ crossings: setup layout
 # gain, IREF pin voltage and supply current at 45, 50 and 55 uA, outside CI
 IREF_SHIFTS := -5u,0,5u
 iref: setup layout
+	mkdir -p $(DATASHEET)
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(DATASHEET_CONFIG) iref --corner $$corner --at iref_shift=$(IREF_SHIFTS) -j 3 \
-	    --out $(DATASHEET)/iref_$$corner | tee $(DATASHEET)/iref_$$corner.log || exit 1; \
+	    --out $(DATASHEET)/iref_$$corner > $(DATASHEET)/iref_$$corner.log 2>&1; status=$$?; \
+	  cat $(DATASHEET)/iref_$$corner.log; [ $$status -eq 0 ] || exit 1; \
 	done
