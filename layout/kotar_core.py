@@ -43,13 +43,28 @@ DEVICES = {
 
 # divider array, positions 1 to 45 between dummies at 0 and 46
 UNIT_PITCH = 2.6
-R1_POSITIONS = [5, 13, 19, 27, 33, 41]
-R2A_POSITIONS = [9, 16, 23, 30, 37]
-R2B_POSITIONS = [p for p in range(1, 46) if p not in R1_POSITIONS + R2A_POSITIONS]
+R1_CHAIN = [5, 13, 19, 27, 33, 41]
+R2A_CHAIN = [37, 30, 23, 16, 9]
+R2B_CHAIN = [8, 7, 6, 4, 3, 2, 1] + [p for p in range(10, 46) if p not in R1_CHAIN + R2A_CHAIN]
+CHAIN = R1_CHAIN + R2A_CHAIN + R2B_CHAIN
+
+# Every end of every divider link lands on its track through the same Via1 field,
+# so the wiring scales every unit alike, adjacent or not.
+FIELD_COLUMNS = 5
+FIELD_ROWS = 8
+TRACK_HEIGHT = 0.29 + 0.48 * (FIELD_ROWS - 1)
+TRACK_GAP = 0.3
+FINGER = (-0.15, 2.15)
+
+# Q1 row
+Q1_PITCH = 24.0
+DESCENT = (6.3, 10.3)
+BASE_PADS = ((-0.9, 6.0), (10.6, 17.5))
 
 lib = gdstk.Library("kotar", unit=1e-6, precision=1e-9)
 top = lib.new_cell("kotar_core")
 CUTS = {level: set() for level in VIA}
+CONTACTS = []
 
 
 def pcell(key):
@@ -190,23 +205,57 @@ def nmos_hv(cell, x, y, ng, finger, bottom_height, top_height, gate_reach):
     return left, right, lower, upper, (end, y + finger + 0.25, y + finger + 0.51)
 
 
-def opposite(side):
-    return "top" if side == "bottom" else "bottom"
+def field(level, x0, y0, x1, y1, columns, rows):
+    """A fixed array of via cuts centred in a rectangle, the same wherever it lands."""
+    size, space, margin = CUT[level]
+    pitch = size + space
+    width, height = (columns - 1) * pitch + size, (rows - 1) * pitch + size
+    if width > x1 - x0 - 2 * margin + 1e-9 or height > y1 - y0 - 2 * margin + 1e-9:
+        raise ValueError(f"no room for {columns} x {rows} via{level} cuts in {x0, y0, x1, y1}")
+    left, bottom = snap((x0 + x1 - width) / 2), snap((y0 + y1 - height) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            CUTS[level].add((round(left + i * pitch, 3), round(bottom + j * pitch, 3)))
+    return columns * rows
+
+
+def ring_contacts(x0, y0, x1, y1):
+    """One column of contacts along a strip of the P+ ring."""
+    pitch = 0.16 + 0.2
+    count = int((y1 - y0 - 0.14 + 0.2) / pitch)
+    bottom = (y0 + y1 - (count * pitch - 0.2)) / 2
+    centre = (x0 + x1) / 2
+    for j in range(count):
+        box(CONT, centre - 0.08, bottom + j * pitch, centre + 0.08, bottom + j * pitch + 0.16)
+    return count
+
+
+def link_name(index):
+    """Net between CHAIN[index - 1] and CHAIN[index], as the schematic names it."""
+    r1, r2a = len(R1_CHAIN), len(R2A_CHAIN)
+    if index < r1:
+        return f"r1_{index}"
+    if index == r1:
+        return "d"
+    if index < r1 + r2a:
+        return f"r2a_{index - r1}"
+    if index == r1 + r2a:
+        return "m"
+    return f"r2b_{index - r1 - r2a}"
 
 
 def divider_wiring():
-    """Series links and end terminals of R1, R2a and R2b in the array."""
-    links, ends = [], []
-    for name, positions, side, first, last in (
-            ("r1", R1_POSITIONS, "bottom", "vss", "d"),
-            ("r2a", R2A_POSITIONS, "bottom", "d", "m"),
-            ("r2b", R2B_POSITIONS, "top", "m", "x")):
-        ends.append((first, positions[0], side))
-        for k in range(len(positions) - 1):
-            side = opposite(side)
-            links.append((f"{name}_{k + 1}", side, positions[k], positions[k + 1]))
-        ends.append((last, positions[-1], opposite(side)))
-    return links, ends
+    """Links of the divider chain (name, side, low, high) and its two terminals.
+    The chain starts at VSS on the bottom head of its first unit, and its links
+    alternate between the top and bottom heads."""
+    links = []
+    for index in range(1, len(CHAIN)):
+        side = "top" if index % 2 else "bottom"
+        a, b = sorted((CHAIN[index - 1], CHAIN[index]))
+        links.append((link_name(index), side, a, b))
+    last_side = "top" if (len(CHAIN) - 1) % 2 else "bottom"
+    terminals = [("vss", "bottom", CHAIN[0]), ("x", "top" if last_side == "bottom" else "bottom", CHAIN[-1])]
+    return links, terminals
 
 
 def assign_tracks(spans):
@@ -229,41 +278,75 @@ def build():
     rt, rs, cap = pcell("rt"), pcell("rs"), pcell("cap")
     m2, switch = pcell("m2"), pcell("sw")
     centre = 66.325
+    drawn = {"rf_e_via1": [], "rf_vss_via1": [], "links": {}, "terminals": {}}
 
     # VSS bus with its substrate ties, and the VSS trunk at the left edge
-    stack(0, 0, 129, 4.4, 1, 4)
+    stack(0, 0, 129, 4.4, 1, 5)
     ptap(1, 0.8, 128, 1.6)
     pin(3, "vss", centre - 2, 2.5, centre + 2, 4.0)
 
     # Rf, four units about the centre, VSS below and E above
     # Rf is 11.1 ohm, so both heads get wide metal and full via arrays.
     rf_y = 8.0
-    for offset in (-22.25, -10.75, 0.75, 12.25):
+    rf_offsets = (-22.25, -10.75, 0.75, 12.25)
+    for offset in rf_offsets:
         x = centre + offset
         place(rf, x, rf_y)
         box(METAL[1], x + 0.02, 4.0, x + 9.98, rf_y - 0.13)
         vss_cuts = stack(x + 0.02, 4.0, x + 9.98, rf_y - 0.5, 1, 3)
-        box(METAL[1], x + 0.02, rf_y + 1.57, x + 9.98, 14.0)
-        e_cuts = stack(x + 0.02, rf_y + 1.95, x + 9.98, 14.0, 1, 3)
+        box(METAL[1], x + 0.02, rf_y + 1.57, x + 9.98, 14.3)
+        e_cuts = stack(x + 0.02, rf_y + 1.95, x + 9.98, 14.3, 1, 3)
+        drawn["rf_e_via1"].append(e_cuts.get(1, 0))
+        drawn["rf_vss_via1"].append(vss_cuts.get(1, 0))
     print(f"kotar_core: each Rf unit has {e_cuts.get(1, 0)} Via1 cuts on its E side and "
           f"{vss_cuts.get(1, 0)} on its VSS side")
 
     # E strap over the Rf heads
-    stack(10, rf_y + 1.95, 123, 14.3, 2, 4)
+    stack(10, rf_y + 1.95, 123, 14.3, 2, 5)
     pin(3, "e", centre - 2, 12.0, centre + 2, 14.0)
 
-    # Q1 row, bases below on the X strap, collectors above on the C1 strap
+    # Q1 row: bases below on the X plate, collectors above on the C1 strap
     q1_y = 19.5
-    for i in range(5):
-        x = 10 + 24 * i
+    q1_x = [10 + Q1_PITCH * i for i in range(5)]
+    plate_top = q1_y + 4.0
+    base_cuts = []
+    for x in q1_x:
         place(q1, x, q1_y)
         stack(x - 0.925, q1_y - 0.785, x + 17.575, q1_y + 0.77, 2, 3)
-        stack(x + 5.3, 14.3, x + 11.3, q1_y - 0.785, 2, 3)
+        stack(x + DESCENT[0], 14.3, x + DESCENT[1], q1_y - 0.785, 2, 3)
+
+        # base bar fed along its length from a Metal1 plate, stacked up to the X plate
+        box(METAL[1], x - 0.975, 14.6, x + 17.625, q1_y - 1.02)
+        count = {1: 0, 2: 0, 3: 0}
+        for a, b in BASE_PADS:
+            for level, n in stack(x + a, 14.7, x + b, q1_y - 1.2, 1, 4).items():
+                count[level] += n
+        base_cuts.append(count)
         for a, b in ((-0.5, 0.7), (8.0, 9.0), (16.0, 17.2)):
-            box(METAL[1], x + a, 15.9, x + b, q1_y - 1.02)
             box(METAL[1], x + a, q1_y + 1.02, x + b, 24.0)
     box(METAL[1], 8, 14.6, 134, 15.9)
     stack(8, 24.0, 124, 25.6, 1, 2)
+    drawn["base_cuts"] = base_cuts
+
+    # X plate over the row on Metal4 and Metal5, with the pin at its centre
+    stack(8, 14.6, 131, plate_top, 4, 5)
+    pin(4, "x", centre - 2, q1_y - 1.0, centre + 2, q1_y + 1.0)
+
+    # Q1's substrate rings: contacts on both sides, a Metal3 strap up to the ties at 40.8
+    ring_cont = []
+    sides = [(q1_x[0] - 4.8, q1_x[0] - 2.65)]
+    sides += [(x + 19.3, x + Q1_PITCH - 2.65) for x in q1_x[:-1]]
+    sides += [(q1_x[-1] + 19.3, q1_x[-1] + 21.3)]
+    for left, right in sides:
+        box(METAL[1], left, q1_y - 3.13, right, q1_y + 3.58)
+        strap = (left + right) / 2 - 0.7, (left + right) / 2 + 0.7
+        stack(strap[0], q1_y - 2.9, strap[1], q1_y + 3.35, 1, 3)
+        box(METAL[3], strap[0], q1_y - 2.9, strap[1], 41.6)
+        stack(strap[0], 40.8, strap[1], 41.6, 1, 3)
+    for x in q1_x:
+        for ring in ((x - 3.15, x - 2.65), (x + 19.3, x + 19.8)):
+            ring_cont.append(ring_contacts(ring[0], q1_y - 3.13, ring[1], q1_y + 3.58))
+    drawn["ring_contacts"] = ring_cont
 
     # cascode M2 over the centre of the row
     m2_x, m2_y = centre - 8.45, 27.8
@@ -281,95 +364,101 @@ def build():
     stack(0, 40.8, 6, 41.6, 1, 4)
     stack(0, 0, 3, 4.4, 1, 4)
 
-    # divider array, adjacent units linked on Metal1, others on Metal3 tracks
-    links, ends = divider_wiring()
-    x0 = centre - 23 * UNIT_PITCH - 1.0
+    # divider tracks, both channels
+    links, terminals = divider_wiring()
     spans = {"top": [], "bottom": []}
     for net, side, a, b in links:
-        if b - a == 1:
-            spans[side].append((net, a, b, "metal1"))
-        else:
-            spans[side].append((net, a, b, "track"))
-    ends_at = {}
-    for net, p, side in ends:
-        ends_at.setdefault((net, side), []).append(p)
-    bottom_levels = assign_tracks([(n, a, b) for n, a, b, kind in spans["bottom"] if kind == "track"]
-                                  + [("d", min(ends_at["d", "bottom"]), max(ends_at["d", "bottom"]))])
-    top_levels = assign_tracks([(n, a, b) for n, a, b, kind in spans["top"] if kind == "track"])
-    top_levels["m"] = max(top_levels.values(), default=-1) + 1
-    top_levels["x"] = top_levels["m"] + 1
-    bottom_count = max(bottom_levels.values()) + 1
-    array_y = 42.6 + bottom_count + 1.0
+        spans[side].append((net, a, b))
+    edge = {"vss": (-4, None), "x": (None, 50)}
+    for net, side, p in terminals:
+        low, high = edge[net]
+        spans[side].append((net, p if low is None else low, p if high is None else high))
+    levels = {side: assign_tracks(spans[side]) for side in spans}
+    depth = {side: max(levels[side].values()) + 1 for side in spans}
+    pitch = TRACK_HEIGHT + TRACK_GAP
+    x0 = centre - 23 * UNIT_PITCH - 1.0
+    array_y = snap(41.6 + 0.6 + depth["bottom"] * pitch - TRACK_GAP + 0.43)
 
-    def track_y(side, level):
-        return 42.6 + level if side == "bottom" else array_y + 1.945 + level
+    def unit_x(p):
+        return x0 + p * UNIT_PITCH
 
-    def head(p, side):
-        centre_x = x0 + p * UNIT_PITCH + 1.0
+    def band(side, level):
         if side == "bottom":
-            return centre_x, array_y - 0.43, array_y - 0.13
-        return centre_x, array_y + 0.745, array_y + 1.045
+            top_edge = array_y - 0.43 - level * pitch
+            return top_edge - TRACK_HEIGHT, top_edge
+        bottom_edge = array_y + 1.045 + level * pitch
+        return bottom_edge, bottom_edge + TRACK_HEIGHT
 
-    def stub(p, side, y_end):
-        cx, h0, h1 = head(p, side)
-        cuts(1, cx - 0.25, h0, cx + 0.25, h1)
-        box(METAL[2], cx - 0.25, min(h0, y_end), cx + 0.25, max(h1, y_end))
+    def finger(p, side, level):
+        """Metal1 from a unit head out to its track, and the Via1 field there."""
+        y0, y1 = band(side, level)
+        if side == "bottom":
+            box(METAL[1], unit_x(p) + FINGER[0], y0, unit_x(p) + FINGER[1], array_y - 0.13)
+        else:
+            box(METAL[1], unit_x(p) + FINGER[0], array_y + 0.745, unit_x(p) + FINGER[1], y1)
+        return field(1, unit_x(p) + FINGER[0], y0, unit_x(p) + FINGER[1], y1, FIELD_COLUMNS, FIELD_ROWS)
 
-    def track(net, side, a, b, level):
-        y = track_y(side, level)
-        for p in (a, b):
-            stub(p, side, y + 0.5 if side == "top" else y)
-            cx = x0 + p * UNIT_PITCH + 1.0
-            cuts(2, cx - 0.25, y, cx + 0.25, y + 0.5)
-        box(METAL[3], x0 + a * UNIT_PITCH + 0.75, y, x0 + b * UNIT_PITCH + 1.25, y + 0.5)
-        return y
+    def track(x_low, x_high, y0, y1):
+        stack(x_low, y0, x_high, y1, 2, 4)
 
     for p in range(47):
-        place(unit, x0 + p * UNIT_PITCH, array_y)
+        place(unit, unit_x(p), array_y)
 
     # Close the implant and salicide gaps between units, which are narrower than their spacing rules
     array_left, array_right = x0 - 0.2, x0 + 46 * UNIT_PITCH + 2.2
     box(PSD, array_left, array_y - 0.61, array_right, array_y + 1.225)
     box(EXTBLOCK, array_left, array_y - 0.61, array_right, array_y + 1.225)
     box(SALBLOCK, array_left, array_y, array_right, array_y + 0.615)
-    for side in ("top", "bottom"):
-        levels = top_levels if side == "top" else bottom_levels
-        for net, a, b, kind in spans[side]:
-            if kind == "metal1":
-                _, h0, h1 = head(a, side)
-                box(METAL[1], x0 + a * UNIT_PITCH + 0.02, h0, x0 + b * UNIT_PITCH + 1.98, h1)
-                name_net(1, net, x0 + b * UNIT_PITCH + 0.3, (h0 + h1) / 2)
-            else:
-                y = track(net, side, a, b, levels[net])
-                name_net(3, net, x0 + a * UNIT_PITCH + 1.0, y + 0.25)
-    d_y = track("d", "bottom", min(ends_at["d", "bottom"]), max(ends_at["d", "bottom"]), bottom_levels["d"])
-    pin(3, "d", x0 + 30, d_y, x0 + 31, d_y + 0.5)
-    m_y = track("m", "top", min(ends_at["m", "top"]), max(ends_at["m", "top"]), top_levels["m"])
-    stub(ends_at["vss", "bottom"][0], "bottom", 40.8)
-    cx = x0 + ends_at["vss", "bottom"][0] * UNIT_PITCH + 1.0
-    cuts(1, cx - 0.25, 40.9, cx + 0.25, 41.5)
+
+    for net, side, a, b in links:
+        level = levels[side][net]
+        y0, y1 = band(side, level)
+        cuts_a, cuts_b = finger(a, side, level), finger(b, side, level)
+        track(unit_x(a) + FINGER[0], unit_x(b) + FINGER[1], y0, y1)
+        name_net(2, net, (unit_x(a) + unit_x(b)) / 2 + 1.0, (y0 + y1) / 2)
+        drawn["links"][net] = (side, level, a, b, cuts_a, cuts_b)
+
+    # R1 returns to the VSS trunk on a track of its own, X leaves for the X trunk
+    for net, side, p in terminals:
+        level = levels[side][net]
+        y0, y1 = band(side, level)
+        count = finger(p, side, level)
+        if net == "vss":
+            track(0, unit_x(p) + FINGER[1], y0, y1)
+        else:
+            track(unit_x(p) + FINGER[0], 134, y0, y1)
+        drawn["terminals"][net] = (side, level, p, count, (y0, y1))
+
+    # D pin at the middle of its link
+    side, level, a, b, _, _ = drawn["links"]["d"]
+    y0, y1 = band(side, level)
+    middle = (unit_x(a) + unit_x(b)) / 2 + 1.0
+    pin(3, "d", middle - 0.5, y0 + 0.2, middle + 0.5, y1 - 0.2)
 
     # dummies, both ends on the substrate ties
     top_head = array_y + 1.045
     for p, bar in ((0, -1.0), (46, 2.4)):
-        ux = x0 + p * UNIT_PITCH
+        ux = unit_x(p)
         box(METAL[1], ux + bar, 40.8, ux + bar + 0.6, top_head)
         box(METAL[1], min(ux + bar, ux + 0.02), array_y - 0.43, max(ux + bar + 0.6, ux + 1.98), array_y - 0.13)
         box(METAL[1], min(ux + bar, ux + 0.02), array_y + 0.745, max(ux + bar + 0.6, ux + 1.98), top_head)
 
-    # X from the last R2b unit to the trunk at the right edge
-    x_p = ends_at["x", "top"][0]
-    x_y = track_y("top", top_levels["x"])
-    stub(x_p, "top", x_y + 0.5)
-    cx = x0 + x_p * UNIT_PITCH + 1.0
-    cuts(2, cx - 0.25, x_y, cx + 0.25, x_y + 0.5)
-    box(METAL[3], cx - 0.25, x_y, 134, x_y + 0.5)
-
     # range switch MR from M to X, and the capacitor switch beside it
-    switch_y = x_y + 2.0
+    channel_top = band("top", depth["top"] - 1)[1]
+    switch_y = snap(channel_top + 3.5)
     left, right, lower, upper, mr_gate = nmos_hv(switch, 60.0, switch_y, 16, 5, 1.5, 1.5, 4.0)
-    box(METAL[2], left, m_y, right, lower[1] + 0.05)
-    cuts(2, left, m_y, right, m_y + 0.5)
+
+    # MR's M plate drops on Metal5 to the M link, clear of the top tracks
+    side, level, a, b, _, _ = drawn["links"]["m"]
+    m_y0, m_y1 = band(side, level)
+    pad_y = (channel_top + 0.6, switch_y - 0.6)
+    box(METAL[2], left, pad_y[0], right, lower[1] + 0.05)
+    stack(left, pad_y[0], right, pad_y[1], 2, 5)
+    m_x = (unit_x(a) + FINGER[0], unit_x(b) + FINGER[1])
+    box(METAL[5], m_x[0], pad_y[0], right, pad_y[1])
+    box(METAL[5], m_x[0], m_y0, m_x[1], pad_y[1])
+    cuts(4, m_x[0], m_y0, m_x[1], m_y1)
+
     box(METAL[2], left, upper[1] - 0.05, right, switch_y + 6.3)
     box(METAL[3], left, switch_y + 5.3, 134, switch_y + 6.3)
     cuts(2, left, switch_y + 5.3, right, switch_y + 6.3)
@@ -421,19 +510,20 @@ def build():
     box(METAL[6], 74.0, cap_y + 59.0, 114.0, cap_y + 63.0)
     box(METAL[6], 61.0, cap_y + 72.0, 65.0, cap_y + 112.0)
 
-    # X trunk at the right edge, from the base strap to the capacitors
+    # X trunk at the right edge, from the base plate to the capacitors
     box(METAL[4], 131.0, 14.6, 134.0, cap_y + 10.0)
     stack(131.0, 14.6, 134.0, 15.9, 1, 4)
-    for y0, y1 in ((x_y, x_y + 0.5), (switch_y + 5.3, switch_y + 6.3), (rail_y, rail_y + 1.0)):
+    for y0, y1 in ((switch_y + 5.3, switch_y + 6.3), (rail_y, rail_y + 1.0)):
         cuts(3, 131.0, y0, 134.0, y1)
     stack(131.0, cap_y + 5.0, 134.0, cap_y + 10.0, 4, 6)
     box(METAL[6], 123.0, cap_y + 5.0, 134.0, cap_y + 10.0)
-    pin(4, "x", 131.5, 20.0, 133.5, 22.0)
 
     # VSS trunk at the left edge, up to the termination capacitor
     box(METAL[4], 0, 0, 3.0, cap_y + 60.0)
     cuts(4, 1.4, cap_y, 3.0, cap_y + 60.0)
-    return locals()
+    drawn.update(array_y=array_y, depth=depth, levels=levels, unit_x=unit_x, band=band, q1_x=q1_x,
+                 q1_y=q1_y, plate_top=plate_top, centre=centre, rf_offsets=rf_offsets, rf_y=rf_y)
+    return drawn
 
 
 def main():
