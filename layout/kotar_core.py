@@ -58,8 +58,8 @@ FINGER = (-0.15, 2.15)
 
 # Q1 row
 Q1_PITCH = 24.0
-DESCENT = (6.3, 10.3)
-BASE_PADS = ((-0.9, 6.0), (10.6, 17.5))
+DESCENT = (7.3, 9.3)
+BASE_PADS = ((-0.9, 7.0), (9.6, 17.5))
 
 lib = gdstk.Library("kotar", unit=1e-6, precision=1e-9)
 top = lib.new_cell("kotar_core")
@@ -182,12 +182,15 @@ def nmos_hv(cell, x, y, ng, finger, bottom_height, top_height, gate_reach):
     low, high = y + 0.1, y + finger - 0.05
 
     # even strips to the lower plate, odd to the upper
+    # Each strip runs on Metal1 and Metal2 over the whole finger, so that no strip
+    # carries its current on Metal1 alone.
     for k, centre in enumerate(strips):
         if k % 2 == 0:
-            y0, y1 = low, y + bottom_height
+            y0, y1 = low, y + finger - top_height - 0.35
         else:
-            y0, y1 = y + finger - top_height, high
-        box(METAL[1], centre - 0.145, y0, centre + 0.145, y1)
+            y0, y1 = y + bottom_height + 0.35, high
+        box(METAL[1], centre - 0.145, low, centre + 0.145, high)
+        box(METAL[2], centre - 0.145, y0, centre + 0.145, y1)
         cuts(1, centre - 0.145, y0, centre + 0.145, y1)
     left, right = strips[0] - 0.25, strips[-1] + 0.25
     lower = (left, y + bottom_height)
@@ -281,7 +284,7 @@ def build():
     drawn = {"rf_e_via1": [], "rf_vss_via1": [], "links": {}, "terminals": {}}
 
     # VSS bus with its substrate ties, and the VSS trunk at the left edge
-    stack(0, 0, 129, 4.4, 1, 5)
+    stack(0, 0, 129, 4.4, 1, 6)
     ptap(1, 0.8, 128, 1.6)
     pin(3, "vss", centre - 2, 2.5, centre + 2, 4.0)
 
@@ -303,6 +306,9 @@ def build():
 
     # E strap over the Rf heads
     stack(10, rf_y + 1.95, 123, 14.3, 2, 5)
+
+    # TopMetal1 on the strap, kept 2 um below the X plate's
+    stack(10, rf_y + 1.95, 123, 12.6, 5, 6)
     pin(3, "e", centre - 2, 12.0, centre + 2, 14.0)
 
     # Q1 row: bases below on the X plate, collectors above on the C1 strap
@@ -328,8 +334,8 @@ def build():
     stack(8, 24.0, 124, 25.6, 1, 2)
     drawn["base_cuts"] = base_cuts
 
-    # X plate over the row on Metal4 and Metal5, with the pin at its centre
-    stack(8, 14.6, 131, plate_top, 4, 5)
+    # X plate over the row on Metal4 to TopMetal1, with the pin at its centre
+    stack(8, 14.6, 131, plate_top, 4, 6)
     pin(4, "x", centre - 2, q1_y - 1.0, centre + 2, q1_y + 1.0)
 
     # Q1's substrate rings: contacts on both sides, a Metal3 strap up to the ties at 40.8
