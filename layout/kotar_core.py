@@ -517,7 +517,7 @@ def build():
     box(METAL[6], 61.0, cap_y + 72.0, 65.0, cap_y + 112.0)
 
     # X trunk at the right edge, from the base plate to the capacitors
-    box(METAL[4], 131.0, 14.6, 134.0, cap_y + 10.0)
+    stack(131.0, 14.6, 134.0, cap_y + 10.0, 4, 6)
     stack(131.0, 14.6, 134.0, 15.9, 1, 4)
     for y0, y1 in ((switch_y + 5.3, switch_y + 6.3), (rail_y, rail_y + 1.0)):
         cuts(3, 131.0, y0, 134.0, y1)
@@ -525,9 +525,11 @@ def build():
     box(METAL[6], 123.0, cap_y + 5.0, 134.0, cap_y + 10.0)
 
     # VSS trunk at the left edge, up to the termination capacitor
+    # R1's current returns down it, so it is doubled up to TopMetal1 below the capacitors
     box(METAL[4], 0, 0, 3.0, cap_y + 60.0)
+    stack(0, 0, 3.0, cap_y - 2.0, 4, 6)
     cuts(4, 1.4, cap_y, 3.0, cap_y + 60.0)
-    drawn.update(array_y=array_y, depth=depth, levels=levels, unit_x=unit_x, band=band, q1_x=q1_x,
+    drawn.update(cap_y=cap_y, switch_y=switch_y, array_y=array_y, depth=depth, levels=levels, unit_x=unit_x, band=band, q1_x=q1_x,
                  q1_y=q1_y, plate_top=plate_top, centre=centre, rf_offsets=rf_offsets, rf_y=rf_y)
     return drawn
 
