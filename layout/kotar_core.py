@@ -261,18 +261,39 @@ def divider_wiring():
     return links, terminals
 
 
-def assign_tracks(spans):
-    """Give each span (net, low, high) the lowest track whose last span ends before it."""
-    last_high, level = [], {}
-    for net, low, high in sorted(spans, key=lambda span: span[1]):
-        for k, end in enumerate(last_high):
-            if end < low:
-                last_high[k] = high
-                level[net] = k
-                break
-        else:
-            level[net] = len(last_high)
-            last_high.append(high)
+def assign_tracks(spans, depth):
+    """Give each span (side, net, low, high) one of depth tracks on its side, so that spans
+    on one track do not overlap and no unit reaches further than depth - 1 tracks out
+    over both its heads together. A unit's wiring then differs from another's by at most
+    one finger of depth - 1 tracks."""
+    spans = sorted(spans, key=lambda span: (span[2], span[3]))
+    ends = {}
+    for side, net, low, high in spans:
+        for p in (low, high):
+            ends.setdefault(p, []).append(net)
+    level = {}
+
+    def free(side, low, high, k):
+        return all(level.get(net) != k or s != side or h < low or high < l for s, net, l, h in spans)
+
+    def reach(p):
+        return sum(level[net] for net in ends[p] if net in level)
+
+    def place_from(index):
+        if index == len(spans):
+            return True
+        side, net, low, high = spans[index]
+        for k in range(depth):
+            if not free(side, low, high, k):
+                continue
+            level[net] = k
+            if reach(low) <= depth - 1 and reach(high) <= depth - 1 and place_from(index + 1):
+                return True
+            del level[net]
+        return False
+
+    if not place_from(0):
+        raise ValueError(f"the divider links do not fit on {depth} tracks a side")
     return level
 
 
@@ -379,7 +400,8 @@ def build():
     for net, side, p in terminals:
         low, high = edge[net]
         spans[side].append((net, p if low is None else low, p if high is None else high))
-    levels = {side: assign_tracks(spans[side]) for side in spans}
+    assigned = assign_tracks([(side, net, low, high) for side in spans for net, low, high in spans[side]], 3)
+    levels = {side: {net: assigned[net] for net, _, _ in spans[side]} for side in spans}
     depth = {side: max(levels[side].values()) + 1 for side in spans}
     pitch = TRACK_HEIGHT + TRACK_GAP
     x0 = centre - 23 * UNIT_PITCH - 1.0
@@ -534,15 +556,142 @@ def build():
     return drawn
 
 
+# sheet resistance (ohm/sq) and cut resistance (ohm), typical and high end
+SHEET = {"typical": {1: 0.110, 2: 0.088, 6: 0.018, "cut": 9.0, "top_cut": 2.2},
+         "bound": {1: 0.135, 2: 0.103, 6: 0.021, "cut": 20.0, "top_cut": 4.0}}
+
+# worst DC current of each path over the three corners (mA), from the operating points
+CURRENT = {"r1": 1.25, "rf": 5.9, "q1": 0.58}
+UNIT_OHM = 114.7
+RF_OHM = 11.1
+
+
+def parallel(*sheets):
+    return 1.0 / sum(1.0 / value for value in sheets)
+
+
+def divider_figures(drawn, corner):
+    """Series wiring of every divider unit: its two ends and half of each of its tracks."""
+    sheet = SHEET[corner]
+    pitch = TRACK_HEIGHT + TRACK_GAP
+    width = FINGER[1] - FINGER[0]
+    track_sheet = parallel(sheet[2], sheet[2], sheet[2]) / TRACK_HEIGHT
+
+    def end(level, cuts_count):
+        near = 0.15 + level * pitch
+        return (sheet[1] * (near + TRACK_HEIGHT / 3) / width + sheet["cut"] / cuts_count)
+
+    share = {p: 0.0 for p in CHAIN}
+    links = {}
+    for net, (side, level, a, b, cuts_a, cuts_b) in drawn["links"].items():
+        run = (b - a) * UNIT_PITCH * track_sheet
+        ends = end(level, cuts_a), end(level, cuts_b)
+        links[net] = ends[0] + ends[1] + run
+        share[a] += ends[0] + run / 2
+        share[b] += ends[1] + run / 2
+
+    # terminals: VSS through its own track and the doubled trunk to the bus, X to its trunk
+    unit_x = drawn["unit_x"]
+    trunk_sheet = parallel(sheet[2], sheet[2], sheet[6]) / 3.0
+    terminal = {}
+    for net, (side, level, p, cuts_count, (y0, y1)) in drawn["terminals"].items():
+        if net == "vss":
+            run = (unit_x(p) + 1.0 - 1.5) * track_sheet + (y0 + y1) / 2 * trunk_sheet
+        else:
+            run = (132.5 - unit_x(p) - 1.0) * track_sheet + ((y0 + y1) / 2 - drawn["plate_top"]) * trunk_sheet
+        share[p] += end(level, cuts_count)
+        terminal[net] = run
+
+    groups = {"r1": R1_CHAIN, "r2a": R2A_CHAIN, "r2b": R2B_CHAIN}
+    total = {name: sum(UNIT_OHM + share[p] for p in chain) for name, chain in groups.items()}
+    total["r1"] += terminal["vss"]
+    total["r2b"] += terminal["x"]
+    ratio = (total["r2a"] + total["r2b"]) / total["r1"]
+    ratio_a = total["r2a"] / total["r1"]
+    return {"share": share, "links": links, "terminal": terminal,
+            "ratio_error": ratio / ((len(R2A_CHAIN) + len(R2B_CHAIN)) / len(R1_CHAIN)) - 1,
+            "ratio_a_error": ratio_a / (len(R2A_CHAIN) / len(R1_CHAIN)) - 1}
+
+
+def strap_drop(pin_half, taps, sheet_per_um):
+    """Drop per ampere from a centred pin to each tap of equal current along one half of a strap."""
+    drops, position, voltage = [], pin_half, 0.0
+    remaining = 1.0 / 2
+    for tap in sorted(taps):
+        voltage += remaining * (tap - position) * sheet_per_um
+        drops.append(voltage)
+        position = tap
+        remaining -= 1.0 / (2 * len(taps))
+    return drops
+
+
+def rf_figures(drawn, corner):
+    """Rf's wiring as the worst unit's drop over the whole current, units sharing it equally."""
+    sheet = SHEET[corner]
+    units = len(drawn["rf_offsets"])
+    taps = sorted(offset + 5.0 for offset in drawn["rf_offsets"] if offset > 0)
+    e_sheet = parallel(sheet[2], sheet[2], sheet[2], sheet[2], sheet[6]) / 4.35
+    vss_sheet = parallel(sheet[1], sheet[2], sheet[2], sheet[2], sheet[2], sheet[6]) / 4.4
+    e_cuts = min(drawn["rf_e_via1"])
+    head_e = sheet[1] * (0.28 + 4.35 / 3) / 9.96 + sheet["cut"] / e_cuts + parallel(sheet[2], sheet[2]) * 4.35 / 3 / 9.96
+    head_vss = sheet[1] * 3.32 / 9.96
+    e_strap = strap_drop(2.0, taps, e_sheet)[-1]
+    vss_bus = strap_drop(2.0, taps, vss_sheet)[-1]
+    parts = {"e_head": head_e / units, "vss_head": head_vss / units, "e_strap": e_strap, "vss_bus": vss_bus}
+    parts["total"] = sum(parts.values())
+    return parts
+
+
+def base_figures(drawn, corner):
+    """X pin to the farthest Q1 base: the plate, then both via stacks of that device in parallel."""
+    sheet = SHEET[corner]
+    plate = parallel(sheet[2], sheet[2], sheet[6]) / (drawn["plate_top"] - 14.6)
+    worst = {}
+    for index, x in enumerate(drawn["q1_x"]):
+        stacks = drawn["base_cuts"][index]
+        vias = sum(sheet["cut"] / stacks[level] for level in (1, 2, 3))
+        pads = [x + (a + b) / 2 for a, b in BASE_PADS]
+        distance = sum(abs(pad - drawn["centre"]) - 2.0 for pad in pads) / len(pads)
+        metal1 = sheet[1] * 0.4 / (BASE_PADS[0][1] - BASE_PADS[0][0]) / 2
+        worst[index] = max(distance, 0) * plate + vias + metal1
+    return worst
+
+
+def wiring(drawn, verbose):
+    for corner in ("typical", "bound"):
+        divider = divider_figures(drawn, corner)
+        share = divider["share"]
+        low, high = min(share.values()), max(share.values())
+        print(f"kotar_core: divider {corner}: unit wiring {low:.3f} to {high:.3f} ohm "
+              f"({100 * low / UNIT_OHM:.2f} to {100 * high / UNIT_OHM:.2f}% of a unit), "
+              f"(R2a + R2b) / R1 {100 * divider['ratio_error']:+.3f}%, R2a / R1 {100 * divider['ratio_a_error']:+.3f}%")
+        rf = rf_figures(drawn, corner)
+        print(f"kotar_core: Rf wiring {corner}: {rf['total']:.4f} ohm ({100 * rf['total'] / RF_OHM:.2f}% of Rf); "
+              + ", ".join(f"{name} {value:.4f}" for name, value in rf.items() if name != "total"))
+        base = base_figures(drawn, corner)
+        print(f"kotar_core: X to Q1 base {corner}: " + ", ".join(f"q1{'abcde'[i]} {value:.3f}" for i, value in base.items())
+              + " ohm")
+        if verbose:
+            for net, value in divider["links"].items():
+                side, level, a, b, cuts_a, cuts_b = drawn["links"][net]
+                print(f"  link {net}: units {a} and {b}, {side} level {level}, {cuts_a} + {cuts_b} Via1, {value:.3f} ohm")
+            for p in CHAIN:
+                print(f"  unit {p}: {share[p]:.3f} ohm")
+            for net, value in divider["terminal"].items():
+                print(f"  terminal {net}: {value:.3f} ohm beyond its unit's field")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "kotar_core.gds"))
+    parser.add_argument("--wiring", action="store_true", help="print the wiring of every divider link and unit")
     args = parser.parse_args()
     PCELLS.mkdir(parents=True, exist_ok=True)
-    build()
+    drawn = build()
     draw_cuts()
     lib.write_gds(args.out)
     print(f"kotar_core: wrote {args.out}")
+    wiring(drawn, args.wiring)
 
 
 if __name__ == "__main__":
