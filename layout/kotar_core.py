@@ -455,6 +455,7 @@ def build():
             track(0, unit_x(p) + FINGER[1], y0, y1)
         else:
             track(unit_x(p) + FINGER[0], 134, y0, y1)
+        name_net(2, net, unit_x(p) + 1.0, (y0 + y1) / 2)
         drawn["terminals"][net] = (side, level, p, count, (y0, y1))
 
     # D pin at the middle of its link
