@@ -631,7 +631,7 @@ def rf_figures(drawn, corner):
     sheet = SHEET[corner]
     units = len(drawn["rf_offsets"])
     taps = sorted(offset + 5.0 for offset in drawn["rf_offsets"] if offset > 0)
-    e_sheet = parallel(sheet[2], sheet[2], sheet[2], sheet[2], sheet[6]) / 4.35
+    e_sheet = 1.0 / (4 * 4.35 / sheet[2] + 2.65 / sheet[6])
     vss_sheet = parallel(sheet[1], sheet[2], sheet[2], sheet[2], sheet[2], sheet[6]) / 4.4
     e_cuts = min(drawn["rf_e_via1"])
     head_e = sheet[1] * (0.28 + 4.35 / 3) / 9.96 + sheet["cut"] / e_cuts + parallel(sheet[2], sheet[2]) * 4.35 / 3 / 9.96
