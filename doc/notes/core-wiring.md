@@ -58,12 +58,12 @@ Metal2 layer.
 | Q1 emitter descent, Metal2 and Metal3 | 0.58 mA | 2.0 um | 0.29 mA/um | 15% |
 | Q1 collector bar, Metal1, between two feeds | 0.17 mA | 0.44 um | 0.39 mA/um | 39% |
 | Q1 collector feeds, Metal1 | 0.29 mA | 1.0 um | 0.29 mA/um | 29% |
-| C1 strap, Metal1 and Metal2, beside the cascode | 1.45 mA | 1.6 um | 0.91 mA/um | 45% |
+| C1 strap, Metal1 and Metal2, beside the cascode | 1.16 mA | 1.6 um | 0.73 mA/um | 36% |
 | cascode strip, Metal1 and Metal2 over the whole finger | 0.29 mA | 0.29 um | 1.0 mA/um on Metal2 | 50% |
-| cascode strip, Via1 along the strip | 0.29 mA | 12 cuts | 24 uA a cut | 6% |
+| cascode strip, Via1 along the strip | 0.29 mA | 12 cuts or more | 24 uA a cut | 6% |
 
-The cascode's strips used to reach Metal2 only in the outer third of each
-finger, which left the middle third on Metal1 alone at 0.7 mA/um. Every strip
+The cascode's strips used to reach Metal2 only in the outer thirds of each
+finger, which left the middle third on the PCell's Metal1 alone. Every strip
 now runs on Metal1 and Metal2 with Via1 over the whole finger, so that no
 strip carries its current on Metal1 alone.
 
@@ -92,8 +92,8 @@ its two tracks. The bound figures are:
 
 | | typical | bound |
 |---|---|---|
-| unit with both links on the inner track | 0.59 ohm | 1.17 ohm |
-| unit reaching two tracks out | 1.11 ohm | 1.80 ohm |
+| least unit wiring | 0.59 ohm | 1.17 ohm |
+| largest unit wiring (a unit reaching two tracks out) | 1.11 ohm | 1.80 ohm |
 | spread between units | 0.51 ohm (0.45% of a unit) | 0.62 ohm (0.54%) |
 | largest unit's wiring against a unit | 0.96% | 1.57% |
 | error of (R2a + R2b) / R1 | -0.17% | -0.20% |
@@ -105,8 +105,10 @@ The ratio errors include the terminals. Both ratios hold within 0.2%, and
 the spread between units is below 1% of a unit. The largest unit's wiring is
 1.57% of a unit at the bound, above the 1% that the wiring rule asks. Two
 fields of 40 cuts alone are 1.0 ohm at 20 ohm a cut, and a larger field needs
-a higher track and therefore longer fingers. Fields of 4 to 16 rows gave
-1.49 to 2.44% for the largest unit, so 8 rows were kept. Because every unit
+a higher track and therefore longer fingers. With the tracks assigned as
+above, fields of 6, 7, 9 and 10 rows gave 1.78, 1.65, 1.52 and 1.49% for the
+largest unit, and with the tracks assigned in order of position alone, 4 to
+16 rows gave 1.74 to 2.44%. Eight rows were kept. Because every unit
 carries nearly the same wiring, the excess scales the whole string and moves
 the input impedance by far less than the ratio errors above.
 
@@ -137,9 +139,9 @@ every unit saw it.
 |---|---|---|
 | E heads, four in parallel | 0.0189 ohm | 0.0355 ohm |
 | VSS heads, four in parallel | 0.0092 ohm | 0.0112 ohm |
-| E strap, pin to the outer unit | 0.0108 ohm | 0.0126 ohm |
+| E strap, pin to the outer unit | 0.0138 ohm | 0.0161 ohm |
 | VSS bus, pin to the outer unit | 0.0098 ohm | 0.0115 ohm |
-| in series with Rf | 0.049 ohm (0.44%) | 0.071 ohm (0.64%) |
+| in series with Rf | 0.052 ohm (0.47%) | 0.074 ohm (0.67%) |
 
 Both are below 1% of Rf (0.111 ohm), so no resistor is added to the
 schematic. The first drawing had the VSS pin at the left end of the bus,
@@ -177,4 +179,4 @@ Each Q1's P+ ring carries a column of 18 contacts with Metal1 on both of its
 sides, where no base or collector wire crosses it. Between two devices the
 rings share one Metal1 strip, and a Metal3 strap from every strip rises to
 the substrate ties at y = 40.8 um, which are tied to the VSS trunk. Every
-collector is then within about 10 um of a contacted tie.
+collector is then within about 11 um of a contacted tie.
