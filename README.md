@@ -160,7 +160,7 @@ The measurement code in `kotar/` (THD, noise figure and noise shares, return rat
 
 ## Layout
 
-The core is drawn by `layout/kotar_core.py`, a gdstk script that places the kit's devices and wires them. Each device comes from the kit's KLayout PCell, drawn one at a time through KLayout's Python module by `layout/pcell.py` and cached in `build/gds/pcells/`. `make layout` writes `build/gds/kotar_core.gds`. The core is 134 by 195 um (26,149 um2).
+The core is drawn by `layout/kotar_core.py`, a gdstk script that places the kit's devices and wires them. Each device comes from the kit's KLayout PCell, drawn one at a time through KLayout's Python module by `layout/pcell.py` and cached in `build/gds/pcells/`. `make layout` writes `build/gds/kotar_core.gds`. The core is 134 by 211 um (28,257 um2).
 
 ![Layout of the core](doc/plots/kotar_core_layout.png)
 

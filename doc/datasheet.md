@@ -122,7 +122,7 @@ Pad and load voltage around an overload burst and the recovery after it, from th
 
 ![Overload recovery](plots/overload_tt.png)
 
-The drawn core (`make plots`), 134 by 195 um. The README's Layout section lists its rows.
+The drawn core (`make plots`), 134 by 211 um. The README's Layout section lists its rows.
 
 ![Layout of the core](plots/kotar_core_layout.png)
 
