@@ -64,7 +64,6 @@ BASE_PADS = ((-0.9, 7.0), (9.6, 17.5))
 lib = gdstk.Library("kotar", unit=1e-6, precision=1e-9)
 top = lib.new_cell("kotar_core")
 CUTS = {level: set() for level in VIA}
-CONTACTS = []
 
 
 def pcell(key):
