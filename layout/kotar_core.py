@@ -570,6 +570,11 @@ def parallel(*sheets):
     return 1.0 / sum(1.0 / value for value in sheets)
 
 
+def through(cut, count):
+    """Resistance of count cuts in parallel; none is an open path."""
+    return cut / count if count else math.inf
+
+
 def divider_figures(drawn, corner):
     """Series wiring of every divider unit: its two ends and half of each of its tracks."""
     sheet = SHEET[corner]
@@ -579,7 +584,7 @@ def divider_figures(drawn, corner):
 
     def end(level, cuts_count):
         near = 0.15 + level * pitch
-        return (sheet[1] * (near + TRACK_HEIGHT / 3) / width + sheet["cut"] / cuts_count)
+        return (sheet[1] * (near + TRACK_HEIGHT / 3) / width + through(sheet["cut"], cuts_count))
 
     share = {p: 0.0 for p in CHAIN}
     links = {}
@@ -633,7 +638,7 @@ def rf_figures(drawn, corner):
     e_sheet = 1.0 / (4 * 4.35 / sheet[2] + 2.65 / sheet[6])
     vss_sheet = parallel(sheet[1], sheet[2], sheet[2], sheet[2], sheet[2], sheet[6]) / 4.4
     e_cuts = min(drawn["rf_e_via1"])
-    head_e = sheet[1] * (0.28 + 4.35 / 3) / 9.96 + sheet["cut"] / e_cuts + parallel(sheet[2], sheet[2]) * 4.35 / 3 / 9.96
+    head_e = sheet[1] * (0.28 + 4.35 / 3) / 9.96 + through(sheet["cut"], e_cuts) + parallel(sheet[2], sheet[2]) * 4.35 / 3 / 9.96
     head_vss = sheet[1] * 3.32 / 9.96
     e_strap = strap_drop(2.0, taps, e_sheet)[-1]
     vss_bus = strap_drop(2.0, taps, vss_sheet)[-1]
@@ -649,7 +654,7 @@ def base_figures(drawn, corner):
     worst = {}
     for index, x in enumerate(drawn["q1_x"]):
         stacks = drawn["base_cuts"][index]
-        vias = sum(sheet["cut"] / stacks[level] for level in (1, 2, 3))
+        vias = sum(through(sheet["cut"], stacks[level]) for level in (1, 2, 3))
         pads = [x + (a + b) / 2 for a, b in BASE_PADS]
         distance = sum(abs(pad - drawn["centre"]) - 2.0 for pad in pads) / len(pads)
         metal1 = sheet[1] * 0.4 / (BASE_PADS[0][1] - BASE_PADS[0][0]) / 2
