@@ -657,7 +657,8 @@ def base_figures(drawn, corner):
         vias = sum(through(sheet["cut"], stacks[level]) for level in (1, 2, 3))
         pads = [x + (a + b) / 2 for a, b in BASE_PADS]
         distance = sum(abs(pad - drawn["centre"]) - 2.0 for pad in pads) / len(pads)
-        metal1 = sheet[1] * 0.4 / (BASE_PADS[0][1] - BASE_PADS[0][0]) / 2
+        width = sum(b - a for a, b in BASE_PADS)
+        metal1 = sheet[1] * ((drawn["q1_y"] - 1.2 - 14.7) / 3 + 0.2) / width
         worst[index] = max(distance, 0) * plate + vias + metal1
     return worst
 

@@ -179,7 +179,7 @@ From the bottom up:
 
 The divider takes R1 as six units, R2a as five and R2b as 34, so both ratios that set the input match are ratios of whole units. The R1 and R2a units are spread symmetrically about the centre of the row, so the three resistors share one centroid and track over a gradient and the etch. Every link between two units, adjacent or not, runs through the same 40-cut Via1 field at each end onto a Metal2 to Metal4 track, so the wiring scales every unit alike, and every link carries the schematic's net name (r1_1 to r2b_33), so the extracted netlist names them as the schematic does. Substrate ties lie within 20 um of every N+ area.
 
-The extraction carries capacitance only, so the wiring's resistance is not simulated. It is computed from the drawn shapes by `python3 layout/kotar_core.py --wiring`: Rf's wiring is 0.052 ohm (0.47% of Rf) typical and 0.074 ohm (0.67%) as a bound, every Q1 base is within 0.36 ohm of X, and both divider ratios hold within 0.2%. The figures, the currents and their densities are in "Wiring of the drawn input core" under doc/notes, and `tests/test_core_wiring.py` checks the cut counts that they assume.
+The extraction carries capacitance only, so the wiring's resistance is not simulated. It is computed from the drawn shapes by `python3 layout/kotar_core.py --wiring`: Rf's wiring is 0.052 ohm (0.47% of Rf) typical and 0.074 ohm (0.67%) as a bound, every Q1 base is within 0.37 ohm of X, and both divider ratios hold within 0.2%. The figures, the currents and their densities are in "Wiring of the drawn input core" under doc/notes, and `tests/test_core_wiring.py` checks the cut counts that they assume.
 
 `signoff/kotar_core.toml` runs the kit's DRC deck and LVS on the drawn core, its S11 in the 50 ohm range with the extracted core and the other blocks' schematics, and the project's own layout rules. A planted fault (`tests/faults/rf_e_vias_missing.patch`) draws Rf's E heads without Via1, and LVS must refuse it. The core's AC seeds in `benches/nodeset.inc` carry the extraction's net names, so `make nodeset` must follow every change to the layout.
 

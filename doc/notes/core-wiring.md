@@ -162,13 +162,13 @@ by the plate, and the Metal1 base strap under the plate remains as before.
 
 The bound runs from the pin's edge along the plate to the middle of the
 device's via stacks, then through the three via levels of both stacks in
-parallel.
+parallel, and through the Metal1 plate from the stacks to the bar.
 
 | device | typical | bound |
 |---|---|---|
-| q1c, at the centre | 0.13 ohm | 0.29 ohm |
-| q1b, q1d | 0.16 ohm | 0.32 ohm |
-| q1a, q1e, at the ends | 0.19 ohm | 0.36 ohm |
+| q1c, at the centre | 0.14 ohm | 0.29 ohm |
+| q1b, q1d | 0.17 ohm | 0.33 ohm |
+| q1a, q1e, at the ends | 0.20 ohm | 0.37 ohm |
 
 Every base is within 0.5 ohm of X, against 1.4 to 9.5 ohm on the one-end-fed
 Metal1 strap of the drawing before.
