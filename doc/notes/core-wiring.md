@@ -180,3 +180,13 @@ sides, where no base or collector wire crosses it. Between two devices the
 rings share one Metal1 strip, and a Metal3 strap from every strip rises to
 the substrate ties at y = 40.8 um, which are tied to the VSS trunk. Every
 collector is then within about 11 um of a contacted tie.
+
+## Seeds after a redraw
+
+The extraction names the divider units' inner nodes by their position
+(`net_101_725_54_18` is x = 101.725 um, y = 54.18 um), so moving the array
+renames them. A seed in `benches/nodeset.inc` for a node that no longer
+exists is ignored when it is a number, but one written as an expression in
+`rangesel` stops ngspice with ".nodeset syntax error", and every AC bench
+then gives no figure. After every change to the layout, you rerun
+`make nodeset` before the benches.
