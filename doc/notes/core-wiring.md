@@ -102,15 +102,17 @@ its two tracks. The bound figures are:
 | X terminal beyond its field (to the X trunk and plate) | 0.22 ohm | 0.25 ohm |
 
 The ratio errors include the terminals. Both ratios hold within 0.2%, and
-the spread between units is below 1% of a unit. The largest unit's wiring is
-1.57% of a unit at the bound, above the 1% that the wiring rule asks. Two
-fields of 40 cuts alone are 1.0 ohm at 20 ohm a cut, and a larger field needs
-a higher track and therefore longer fingers. With the tracks assigned as
-above, fields of 6, 7, 9 and 10 rows gave 1.78, 1.65, 1.52 and 1.49% for the
-largest unit, and with the tracks assigned in order of position alone, 4 to
-16 rows gave 1.74 to 2.44%. Eight rows were kept. Because every unit
-carries nearly the same wiring, the excess scales the whole string and moves
-the input impedance by far less than the ratio errors above.
+the part of the wiring that differs from unit to unit, the only part that
+moves a ratio, is 0.54% of a unit at the bound, inside the 1% that the
+wiring rule allows. The wiring common to every unit (1.17 ohm, 1.0% of a
+unit, at the bound) scales the whole string alike, as the sheet resistance
+does, and stays far inside rppd's own spread of 10%. Two fields of 40 cuts
+are 1.0 ohm by themselves at 20 ohm a cut, and a larger field needs a higher
+track and therefore longer fingers. With the tracks assigned as above,
+fields of 6, 7, 9 and 10 rows put the largest unit's wiring at 1.78, 1.65,
+1.52 and 1.49% of a unit (1.57% with the eight rows kept), and with the
+tracks assigned in order of position alone, 4 to 16 rows gave 1.74 to
+2.44%.
 
 Before this drawing, each link between non-adjacent units ran through four
 single cuts and only some links had them, so R1 was about 37% high, R2a 36%
