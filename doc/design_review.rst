@@ -200,7 +200,8 @@ comes from checking the model against the transistors.
        and under the four units, Metal4 on both, 160 Via1 cuts on each E
        head: 0.069 ohm (0.62%), 0.78% with high-end vias.
      - hand calculation from the drawn widths, lengths and cut counts in the
-       note on Rf's wiring; the layout script prints the cut counts
+       core's wiring note (superseded by row 33); the layout script prints
+       the cut counts
    * - 24
      - The right dummy of the divider array was tied only to itself. LVS drops
        a shorted dummy, so the match passed, but its node floated and the
@@ -230,3 +231,57 @@ comes from checking the model against the transistors.
        whole sweep.
      - s11 bench in both configurations, and the model bench's own transistor
        S11 over the same band, which agrees with it
+   * - 33
+     - R1's 1.22 mA passed single Via1 and Via2 cuts (0.4 mA a cut in the
+       kit's tech LEF) and 0.5 um of Metal2 and Metal3 (2.44 mA/um against
+       2 mA/um), and R1 returned to VSS along 13.5 um of the 0.8 um tie strip
+       (design review after the drawn core, finding 28).
+     - blocks reliability
+     - Every DC path at most 54% of the kit's average density, R1 on a VSS
+       track of its own to a trunk doubled up to TopMetal1.
+     - core wiring note (currents from the worst corner of an operating
+       point on the extracted core); test_core_wiring counts the cuts of R1's
+       and Rf's paths in the GDS
+   * - 34
+     - The divider's non-adjacent links ran through four single cuts and only
+       some links had them, so (R2a + R2b) / R1 was 5.47 instead of 6.5 and
+       the 200 ohm match fell to 147 to 161 ohm, which the capacitance-only
+       extraction hides (finding 29).
+     - degrades S11 and the match
+     - Every link drawn alike, a 40-cut Via1 field at each finger onto its
+       own track, so the wiring differs by 0.54% of a unit at 20 ohm a cut
+       and both ratios hold within 0.2%.
+     - core wiring note; test_core_wiring counts the cuts of every divider
+       link and fails on the planted divider_link_cuts patch; S11 over 20
+       mismatch samples at every corner
+   * - 35
+     - Q1's bases hung on a one-end-fed Metal1 strap of about 3.8 ohm (1.4 to
+       9.5 ohm device to device), worth 0.15 dB of noise figure (finding 30).
+     - degrades nf_r50
+     - Each base bar fed along its length from a Metal1 plate, two via stacks
+       a device to an X plate on Metal4 to TopMetal1, X at the row's centre:
+       at most 0.37 ohm from X to any base at the high-end corner.
+     - core wiring note; the layout script prints the bound of every base
+   * - 36
+     - Rf's wiring from the drawn shapes was 0.93% (1.52% with 20 ohm cuts),
+       not the 0.62% first computed, and Q1's substrate ring had no contact
+       (finding 31).
+     - degrades the gain margin
+     - Rf's straps stacked to TopMetal1 with at least 180 cuts on each E
+       head: 0.074 ohm (0.67%) as a bound at 20 ohm a cut. Both sides of
+       every Q1 ring contacted and strapped to the VSS ties.
+     - core wiring note; DRC and LVS of the drawn core; the rf_e_vias_missing
+       fault
+   * - 37
+     - The power bench printed -0.001 or 0 mW on a failed measure, which
+       passed its row; the THD posts accepted a record cut short; the rule
+       script skipped its netlist check on an empty --netlist; slips planted
+       in the model bench (its gain error without abs or from one range, the
+       S11 band ends dropped) passed its tests (finding 32).
+     - a row could pass on no result
+     - The power bench writes its record and a post averages it, failing on a
+       missing or short record; the THD posts check the record's end; the
+       rule script fails on an empty netlist path; tests for the model
+       bench's figures in both orders and at both band ends.
+     - unit tests (test_post, test_rules, test_model), each failing on the
+       code before the change
