@@ -64,7 +64,7 @@ save xdut.xloop.xbias.qr xdut.xloop.xbias.qre xdut.xloop.xbias.bt xdut.xloop.xbi
 save dvdd iref out pd range vdd vss xdut.vpf xdut.xloop.c2 xdut.xloop.sense xdut.xloop.vpl
 + xdut.xloop.xbias.da xdut.xloop.xbias.db xdut.xloop.xbias.dp xdut.xloop.xbias.dt
 + xdut.xloop.xbias.gcr xdut.xloop.xbias.gr xdut.xloop.xbias.gs xdut.xloop.xbias.qr
-+ xdut.xloop.xbias.ref xdut.xloop.xbias.sa xdut.xloop.xbias.sb xdut.xloop.xbias.sp
++ xdut.xloop.xbias.ref xdut.xloop.xbias.sa xdut.xloop.xbias.sa1 xdut.xloop.xbias.sb xdut.xloop.xbias.sb1 xdut.xloop.xbias.sp
 + xdut.xloop.xbias.spr xdut.xloop.xbias.sr xdut.xloop.xbias.st xdut.xloop.xbias.vpr
 + xdut.xloop.xctrl.pdb xdut.xloop.xctrl.rangeb xdut.xloop.xgain.sl xdut.xloop.xout.c3a1
 + xdut.xloop.xout.c3a2 xdut.xloop.xout.c3a3 xdut.xloop.xout.c3a4 xdut.xloop.xout.c3b1
@@ -157,11 +157,11 @@ let vgd_bias_mc = v(xdut.xloop.xbias.gr) - v(xdut.xloop.xbias.gcr)
 let vds_bias_mt = v(xdut.xloop.xbias.dt) - v(xdut.xloop.xbias.st)
 let vgs_bias_mt = v(iref) - v(xdut.xloop.xbias.st)
 let vgd_bias_mt = v(iref) - v(xdut.xloop.xbias.dt)
-let vds_bias_msa = v(xdut.xloop.xbias.gs) - v(xdut.xloop.sense)
-let vgs_bias_msa = v(xdut.xloop.xbias.gs) - v(xdut.xloop.sense)
+let vds_bias_msa = v(xdut.xloop.xbias.gs) - v(xdut.xloop.xbias.sa1)
+let vgs_bias_msa = v(xdut.xloop.xbias.gs) - v(xdut.xloop.xbias.sa1)
 let vgd_bias_msa = v(xdut.xloop.xbias.gs) - v(xdut.xloop.xbias.gs)
-let vds_bias_msb = v(xdut.vpf) - v(xdut.xloop.xbias.ref)
-let vgs_bias_msb = v(xdut.xloop.xbias.gs) - v(xdut.xloop.xbias.ref)
+let vds_bias_msb = v(xdut.vpf) - v(xdut.xloop.xbias.sb1)
+let vgs_bias_msb = v(xdut.xloop.xbias.gs) - v(xdut.xloop.xbias.sb1)
 let vgd_bias_msb = v(xdut.xloop.xbias.gs) - v(xdut.vpf)
 let vds_bias_mpc = v(xdut.xloop.xbias.dp) - v(xdut.xloop.xbias.sp)
 let vgs_bias_mpc = v(iref) - v(xdut.xloop.xbias.sp)

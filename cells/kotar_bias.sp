@@ -1,5 +1,5 @@
 * kotar bias and servo
-.subckt kotar_bias iref sense b vpl vn2 vg2 vgc vgm4 vpf pdh pdbh vdd vss
+.subckt kotar_bias iref sense b vpl vn2 vg2 vgc vgm4 vpf pdh pdbh hold vdd vss
 
 * reference diode, stays on in power-down to hold the servo preset
 xrr vdd sr vss rppd w=1u l=23u
@@ -92,10 +92,20 @@ xcgm4 vdd vgm4 cap_cmim w=80u l=80u
 xrsn vdd sense vss rppd w=10u l=3.6u
 xrref vdd ref vss rppd w=1u l=9u
 xmrefs ref vn2 vss vss sg13_hv_nmos w=5.7u l=2u
-xmsa gs gs sense vdd sg13_lv_pmos w=2u l=1u
-xmsas gs vn2 vss vss sg13_hv_nmos w=0.5u l=2u
-xmsb vpf gs ref vdd sg13_lv_pmos w=2u l=1u
-xmsbs vpf vn2 vss vss sg13_hv_nmos w=0.5u l=2u
+xmsa gs gs sa1 vdd sg13_lv_pmos w=2u l=1u
+xmsad sa1 vss sense vdd sg13_hv_pmos w=4u l=0.45u
+xmsas gs vn2 sa2 vss sg13_hv_nmos w=0.5u l=2u
+xmsasd sa2 vdd vss vss sg13_hv_nmos w=4u l=0.45u
+xmsb vpf gs sb1 vdd sg13_lv_pmos w=2u l=1u
+xmhu sb1 hold ref vdd sg13_hv_pmos w=4u l=0.45u
+xmsbs vpf vn2 sb2 vss sg13_hv_nmos w=0.5u l=2u
+xmhd sb2 holdb vss vss sg13_hv_nmos w=4u l=0.45u
+
+* servo hold, both branches cut at their sources while hold is high
+* The switches sit at the sources, where they have full gate drive, and the
+* diode side carries always-on copies of them, so the pair stays balanced.
+xmhip holdb hold vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmhin holdb hold vss vss sg13_hv_nmos w=1u l=0.45u
 xci1 vdd vpf cap_cmim w=80u l=80u
 xci2 vdd vpf cap_cmim w=80u l=80u
 xci3 vdd vpf cap_cmim w=80u l=80u
