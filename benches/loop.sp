@@ -55,7 +55,8 @@ set q1_drop_max = 0.5
 set x_min = 0.6
 set x_max = 1.1
 
-* signal loop at B, 1 MHz up, above the servo, for every source case
+* signal loop at B for every source case, from 100 Hz, below the servo's
+* crossover, where the servo and the Miller capacitor both integrate
 foreach k 1 2 3 4 5 6 7 8
   alterparam sref=1e12
   alterparam s05=1e12
@@ -110,11 +111,11 @@ foreach k 1 2 3 4 5 6 7 8
   else
     alter @v.xdut.vt[acmag] = 1
     alter @i.xdut.it[acmag] = 0
-    ac dec 40 1meg 3g
+    ac dec 40 100 3g
     set run1 = $curplot
     alter @v.xdut.vt[acmag] = 0
     alter @i.xdut.it[acmag] = 1
-    ac dec 40 1meg 3g
+    ac dec 40 100 3g
     wrdata loop_{$name}.dat {$run1}.v(xdut.b) {$run1}.i(v.xdut.vt) v(xdut.b) i(v.xdut.vt)
   end
 end

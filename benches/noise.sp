@@ -33,35 +33,36 @@ set q1_drop_max = 0.5
 set x_min = 0.6
 set x_max = 1.1
 
-* 50 ohm source
-op
-let q1_drop = v(vdd) - v(xdut.xloop.xgain.sl)
-let x_level = v(in)
-echo "noise r50: Q1 load drop $&q1_drop V, X $&x_level V"
-if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
-  echo "noise r50: ERROR operating point is not alive, no data written"
-else
-  noise v(vddx, outl) vsrc lin 1 5meg 5meg 1
-  * the spectrum plot, with one line a noise generator, is the current one
-  wrdata noise_r50.dat inoise_spectrum
-  print all > noise_shares_r50.txt
-end
-
-* 200 ohm source
-alterparam rangesel=1
-alterparam rsource=200
-reset
-op
-let q1_drop = v(vdd) - v(xdut.xloop.xgain.sl)
-let x_level = v(in)
-echo "noise r200: Q1 load drop $&q1_drop V, X $&x_level V"
-if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
-  echo "noise r200: ERROR operating point is not alive, no data written"
-else
-  noise v(vddx, outl) vsrc lin 1 5meg 5meg 1
-  * the spectrum plot, with one line a noise generator, is the current one
-  wrdata noise_r200.dat inoise_spectrum
-  print all > noise_shares_r200.txt
+* both ranges, at every point of the band
+* The 5 MHz point keeps the plain file names, which the model curves read.
+foreach k 1 2
+  if $k = 1
+    set name = r50
+  else
+    set name = r200
+    alterparam rangesel=1
+    alterparam rsource=200
+    reset
+  end
+  op
+  let q1_drop = v(vdd) - v(xdut.xloop.xgain.sl)
+  let x_level = v(in)
+  echo "noise $name: Q1 load drop $&q1_drop V, X $&x_level V"
+  if q1_drop < $q1_drop_min | q1_drop > $q1_drop_max | x_level < $x_min | x_level > $x_max
+    echo "noise $name: ERROR operating point is not alive, no data written"
+  else
+    foreach point 1 2 5 10 20 40
+      noise v(vddx, outl) vsrc lin 1 {$point}meg {$point}meg 1
+      * the spectrum plot, with one line a noise generator, is the current one
+      if $point = 5
+        wrdata noise_{$name}.dat inoise_spectrum
+        print all > noise_shares_{$name}.txt
+      else
+        wrdata noise_{$name}_{$point}mhz.dat inoise_spectrum
+        print all > noise_shares_{$name}_{$point}mhz.txt
+      end
+    end
+  end
 end
 .endc
 .end

@@ -156,31 +156,52 @@ def thd(folder):
     return figures, notes
 
 
+NOISE_POINTS_MHZ = (1, 2, 5, 10, 20, 40)
+
+
+def noise_files(case, point):
+    """Return the spectrum and shares file names of one range at one point."""
+    if point == TONE / 1e6:
+        return f"noise_{case}.dat", f"noise_shares_{case}.txt"
+    return f"noise_{case}_{point}mhz.dat", f"noise_shares_{case}_{point}mhz.txt"
+
+
 def noise(folder):
-    """Noise figure at 5 MHz from the input-referred noise."""
+    """Noise figure over the band from the input-referred noise.
+
+    The 5 MHz point is also printed under its plain name, which the
+    specification's rows read.
+    """
     figures, notes = [], []
     for case, resistance in (("r50", 50.0), ("r200", 200.0)):
-        path = folder / f"noise_{case}.dat"
-        _, data = read_wrdata(path, "frequency", rows=1, names=["inoise_spectrum"])
-        nearest = int(np.argmin(np.abs(data[:, 0] - TONE)))
-        frequency, inoise = data[nearest]
-        if abs(frequency / TONE - 1) > 1e-3:
-            raise MeasureError(f"{path.name} has no point at 5 MHz")
-        figures.append((f"nf_{case}_db", measure.noise_figure_db(inoise, resistance)))
-        notes.append(f"{path.name}: {inoise * 1e9:.4g} nV/sqrt(Hz) at the source")
+        for point in NOISE_POINTS_MHZ:
+            spectrum, shares_file = noise_files(case, point)
+            path = folder / spectrum
+            _, data = read_wrdata(path, "frequency", rows=1, names=["inoise_spectrum"])
+            target = point * 1e6
+            nearest = int(np.argmin(np.abs(data[:, 0] - target)))
+            frequency, inoise = data[nearest]
+            if abs(frequency / target - 1) > 1e-3:
+                raise MeasureError(f"{path.name} has no point at {point} MHz")
+            figure = measure.noise_figure_db(inoise, resistance)
+            if target == TONE:
+                figures.append((f"nf_{case}_db", figure))
+            figures.append((f"nf_{case}_{point}mhz_db", figure))
+            notes.append(f"{path.name}: {inoise * 1e9:.4g} nV/sqrt(Hz) at the source")
 
-        # List the largest shares of the output noise
-        path = folder / f"noise_shares_{case}.txt"
-        with reading(path):
-            contributions = read_print(path)
-            if "onoise_spectrum" not in contributions:
-                raise MeasureError("no onoise_spectrum line")
-            total = contributions.pop("onoise_spectrum")
-            generators = {name[len("onoise_"):]: value for name, value in contributions.items()
-                          if name.startswith("onoise_")}
-            shares = measure.noise_shares(generators, total)
-        notes.append(f"{path.name}: largest shares of the output noise power: " + ", ".join(
-            f"{device} {100 * share:.1f}%" for device, share in shares[:NOISE_SHARES_LISTED]))
+            # List the largest shares of the output noise
+            path = folder / shares_file
+            with reading(path):
+                contributions = read_print(path)
+                if "onoise_spectrum" not in contributions:
+                    raise MeasureError("no onoise_spectrum line")
+                total = contributions.pop("onoise_spectrum")
+                generators = {name[len("onoise_"):]: value
+                              for name, value in contributions.items()
+                              if name.startswith("onoise_")}
+                shares = measure.noise_shares(generators, total)
+            notes.append(f"{path.name}: largest shares of the output noise power: " + ", ".join(
+                f"{device} {100 * share:.1f}%" for device, share in shares[:NOISE_SHARES_LISTED]))
     return figures, notes
 
 
@@ -225,6 +246,56 @@ def loop_case(path):
     return worst, crossings[-1][0], frequency, ratio, crossings
 
 
+# The signal loop's sweep must reach below the servo's crossover
+LOW_BAND_START = 100.0
+
+
+def distance_from_180(phase):
+    """Return how far a phase in degrees lies from -180 degrees, modulo 360."""
+    return np.abs(np.mod(phase, 360.0) - 180.0)
+
+
+def signal_loop_case(path):
+    """Return the margins of a signal loop swept from 100 Hz.
+
+    Below the servo's crossover T may start anywhere around the circle, so
+    each crossing's margin is 180 degrees plus the phase of T wrapped into
+    (-360, 0], and the low band's margin is the least distance of the phase
+    from -180 degrees at any point below the top crossover where |T| is
+    above 1. Returns the worst crossing margin, the top crossover, the low
+    band's margin, the frequency and T, and the crossings.
+    """
+    frequency, ratio = read_loop(path)
+    with reading(path):
+        if frequency[0] > LOW_BAND_START * (1 + 1e-6):
+            raise MeasureError(f"the sweep starts at {frequency[0]:.6g} Hz, "
+                               f"above {LOW_BAND_START:g} Hz")
+        magnitude = np.log(np.abs(ratio))
+        if magnitude[0] <= 0:
+            raise MeasureError(f"|T| is {np.abs(ratio[0]):.4g} at the lowest frequency, "
+                               "not above 1")
+        if magnitude[-1] >= 0:
+            raise MeasureError(f"|T| is still {np.abs(ratio[-1]):.4g} at the highest frequency")
+
+    # Interpolate each crossing between its neighbours, in log frequency
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    logf = np.log(frequency)
+    above = magnitude > 0
+    crossings = []
+    for k in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+        crossover = np.exp(logf[k] + fraction * (logf[k + 1] - logf[k]))
+        at = phase[k] + fraction * (phase[k + 1] - phase[k])
+        crossings.append((float(crossover), float(180.0 - np.mod(-at, 360.0))))
+    top = crossings[-1][0]
+
+    # Take the low band's worst point
+    band = above & (frequency < top)
+    low_band = float(np.min(distance_from_180(phase[band])))
+    worst = min(margin for _, margin in crossings)
+    return worst, top, low_band, frequency, ratio, crossings
+
+
 LOOP_CASES = {
     "r50": ("r50_ref", "r50_open", "r50_tx05", "r50_tx10", "r50_tx15"),
     "r200": ("r200_ref", "r200_open", "r200_tx"),
@@ -246,19 +317,21 @@ def loop(folder):
         raise MeasureError(f"{', '.join(missing)} missing")
 
     for group, cases in LOOP_CASES.items():
-        margins, case_figures = [], []
+        margins, low_bands, case_figures = [], [], []
         for case in cases:
             path = folder / f"loop_{case}.dat"
-            worst, crossover, frequency, ratio, crossings = loop_case(path)
+            worst, crossover, low_band, frequency, ratio, crossings = signal_loop_case(path)
             with reading(path):
                 t40 = measure.magnitude_db_at(frequency, ratio, 40e6)
             margins.append(worst)
+            low_bands.append(low_band)
             case_figures += [(f"pm_{case}_deg", worst), (f"fc_{case}_mhz", crossover / 1e6),
-                             (f"t40_{case}_db", t40)]
+                             (f"pm_low_band_{case}_deg", low_band), (f"t40_{case}_db", t40)]
             for frequency_at, margin in crossings:
                 notes.append(f"{path.name}: crossing at {frequency_at / 1e6:.4g} MHz, "
                              f"margin {margin:.2f} deg")
         figures.append((f"pm_{group}_deg", min(margins)))
+        figures.append((f"pm_low_band_{group}_deg", min(low_bands)))
         figures += case_figures
 
     path = folder / "loop_bias.dat"

@@ -40,10 +40,10 @@ def write_wrdata(path, names, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_shares(folder, case, first=0.6, second=0.8):
+def write_shares(folder, case, first=0.6, second=0.8, name=None, frequency=5e6):
     """Write a noise print of two devices, each with its parts, over a total of 1 V/sqrt(Hz)."""
     lines = [
-        "frequency = 5.0000000000e+06",
+        f"frequency = {frequency:.10e}",
         "inoise_spectrum = 1.0000000000e-09",
         "onoise_spectrum = 1.0000000000e+00",
         f"onoise_q.xdut.xloop.xcore.xq1a.qnpn13g2 = {first:.10e}",
@@ -52,7 +52,19 @@ def write_shares(folder, case, first=0.6, second=0.8):
         f"onoise_n.xdut.xloop.xout.xre5.nr1_body thermal noise = {0.9 * second:.10e}",
         "onoise_n.xdut.xloop.xbias.xma.nsg13_lv_pmos_flicker = 0.0000000000e+00",
     ]
-    (Path(folder) / f"noise_shares_{case}.txt").write_text("\n".join(lines) + "\n")
+    (Path(folder) / (name or f"noise_shares_{case}.txt")).write_text("\n".join(lines) + "\n")
+
+
+NOISE_POINTS = (1, 2, 5, 10, 20, 40)
+
+
+def write_noise_points(folder, case, inoise=lambda point: 1e-9):
+    """Write the spectrum and shares files of one range at every point of the noise bench."""
+    for point in NOISE_POINTS:
+        suffix = "" if point == 5 else f"_{point}mhz"
+        write_wrdata(Path(folder) / f"noise_{case}{suffix}.dat", ["frequency", "inoise_spectrum"],
+                     [[point * 1e6], [inoise(point)]])
+        write_shares(folder, case, name=f"noise_shares_{case}{suffix}.txt", frequency=point * 1e6)
 
 
 def run(bench, folder, monkeypatch, capsys):
@@ -147,9 +159,7 @@ def test_command_needs_signoff_dir_and_a_bench(monkeypatch, capsys):
 
 def test_command_runs_as_a_module(tmp_path):
     for case in ("r50", "r200"):
-        write_wrdata(tmp_path / f"noise_{case}.dat", ["frequency", "inoise_spectrum"],
-                     [[5e6], [0.0]])
-        write_shares(tmp_path, case)
+        write_noise_points(tmp_path, case, lambda point: 0.0)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "kotar.post", "noise"], cwd=ROOT, env=env,
                             capture_output=True, text=True, check=False)
@@ -320,27 +330,37 @@ def test_thd_sweep_bench_refuses_short_or_coarse_records(tmp_path, monkeypatch, 
 # Noise
 
 
+def source_noise(resistance, figure_db):
+    """Return the input-referred noise density that gives a noise figure."""
+    return np.sqrt(4 * 1.380649e-23 * 290 * resistance * (10 ** (figure_db / 10) - 1))
+
+
 def test_noise_bench(tmp_path, monkeypatch, capsys):
-    frequency = np.array([1e6, 5e6, 10e6])
-    inoise = np.sqrt(4 * 1.380649e-23 * 290 * 50 * (10**0.3 - 1))
+    # every point has its own figure, 50 ohm rising and 200 ohm falling with frequency
+    r50 = dict(zip(NOISE_POINTS, (7.0, 4.5, 3.0, 3.5, 3.7, 4.1)))
+    r200 = dict(zip(NOISE_POINTS, (3.2, 1.9, 1.5, 1.4, 1.45, 1.65)))
+    write_noise_points(tmp_path, "r50", lambda point: source_noise(50, r50[point]))
+    write_noise_points(tmp_path, "r200", lambda point: source_noise(200, r200[point]))
     write_wrdata(tmp_path / "noise_r50.dat", ["frequency", "inoise_spectrum"],
-                 [frequency, [1e-9, inoise, 1e-9]])
-    write_wrdata(tmp_path / "noise_r200.dat", ["frequency", "inoise_spectrum"],
-                 [[5e6], [2 * inoise]])
+                 [[1e6, 5e6, 10e6], [1e-9, source_noise(50, 3.0), 1e-9]])
     write_shares(tmp_path, "r50", 0.6, 0.8)
     write_shares(tmp_path, "r200", 0.8, 0.6)
     code, figures, out, _ = run("noise", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["nf_r50_db"] == pytest.approx(3.0, abs=1e-4)
-    assert figures["nf_r200_db"] == pytest.approx(3.0, abs=1e-4)
+    assert figures["nf_r200_db"] == pytest.approx(1.5, abs=1e-4)
+    for point in NOISE_POINTS:
+        assert figures[f"nf_r50_{point}mhz_db"] == pytest.approx(r50[point], abs=1e-4)
+        assert figures[f"nf_r200_{point}mhz_db"] == pytest.approx(r200[point], abs=1e-4)
     assert ("noise_shares_r50.txt: largest shares of the output noise power: "
             "xdut.xloop.xout.xre5 64.0%, xdut.xloop.xcore.xq1a 36.0%") in out
     assert ("noise_shares_r200.txt: largest shares of the output noise power: "
             "xdut.xloop.xcore.xq1a 64.0%, xdut.xloop.xout.xre5 36.0%") in out
 
 
+@pytest.mark.parametrize("shares_file", ["noise_shares_r200.txt", "noise_shares_r50_2mhz.txt"])
 @pytest.mark.parametrize("garble, message", [
-    (None, "noise_shares_r200.txt is missing"),
+    (None, "is missing"),
     ("onoise_spectrum = 1.0", "no noise contribution"),
     ("", "empty"),
     ("onoise_n.xdut.xloop.xout.xre5.nr1 = 0.8\n", "no onoise_spectrum line"),
@@ -348,34 +368,48 @@ def test_noise_bench(tmp_path, monkeypatch, capsys):
     ("onoise_spectrum = 1.0\nonoise_n.xdut.xloop.xout.xre5.nr1 0.8\n", "line 2 is not name"),
     ("onoise_spectrum = 1.0\nonoise_n.xdut.xloop.xout.xre5.nr1 = big\n", "line 2 is not name"),
 ])
-def test_noise_bench_refuses_bad_shares(tmp_path, monkeypatch, capsys, garble, message):
+def test_noise_bench_refuses_bad_shares(tmp_path, monkeypatch, capsys, garble, message,
+                                        shares_file):
     for case in ("r50", "r200"):
-        write_wrdata(tmp_path / f"noise_{case}.dat", ["frequency", "inoise_spectrum"],
-                     [[5e6], [1e-9]])
-    write_shares(tmp_path, "r50")
-    if garble is not None:
-        (tmp_path / "noise_shares_r200.txt").write_text(garble)
+        write_noise_points(tmp_path, case)
+    if garble is None:
+        (tmp_path / shares_file).unlink()
+    else:
+        (tmp_path / shares_file).write_text(garble)
     code, figures, _, err = run("noise", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
-    assert message in err
+    assert shares_file in err and message in err
 
 
 def test_noise_bench_checks_the_names(tmp_path, monkeypatch, capsys):
-    write_wrdata(tmp_path / "noise_r50.dat", ["frequency", "inoise_spectrum"], [[5e6], [1e-9]])
+    for case in ("r50", "r200"):
+        write_noise_points(tmp_path, case)
     write_wrdata(tmp_path / "noise_r200.dat", ["frequency", "onoise_spectrum"], [[5e6], [1e-9]])
-    write_shares(tmp_path, "r50")
     code, figures, _, err = run("noise", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
     assert "noise_r200.dat has the columns 'onoise_spectrum'" in err
 
 
-def test_noise_bench_needs_5_mhz(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("spectrum, point", [("noise_r50.dat", "5"), ("noise_r200.dat", "5"),
+                                             ("noise_r50_2mhz.dat", "2"),
+                                             ("noise_r200_40mhz.dat", "40")])
+def test_noise_bench_needs_every_point(tmp_path, monkeypatch, capsys, spectrum, point):
     for case in ("r50", "r200"):
-        write_wrdata(tmp_path / f"noise_{case}.dat", ["frequency", "inoise_spectrum"],
-                     [[4e6], [1e-9]])
-    code, _, _, err = run("noise", tmp_path, monkeypatch, capsys)
-    assert code == 1
-    assert "5 MHz" in err
+        write_noise_points(tmp_path, case)
+    write_wrdata(tmp_path / spectrum, ["frequency", "inoise_spectrum"], [[4e6], [1e-9]])
+    code, figures, _, err = run("noise", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert f"{spectrum} has no point at {point} MHz" in err
+
+
+@pytest.mark.parametrize("spectrum", ["noise_r50_1mhz.dat", "noise_r200_20mhz.dat"])
+def test_noise_bench_fails_on_a_missing_point(tmp_path, monkeypatch, capsys, spectrum):
+    for case in ("r50", "r200"):
+        write_noise_points(tmp_path, case)
+    (tmp_path / spectrum).unlink()
+    code, figures, _, err = run("noise", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert f"{spectrum} is missing" in err
 
 
 # Loop stability
@@ -433,17 +467,17 @@ def write_loop(path, margin):
 # |T| in dB and the phase of T at these decades give three unity crossings, at
 # 10^7.2 and 10^8.25 Hz falling and at 10^7.75 Hz rising, none on a kink.
 CROSSING_DECADES = (7.2, 7.75, 8.25)
-KINK_DECADES = (6.0, 7.5, 8.0, 8.5, 9.5)
-KINK_LEVELS_DB = (40.0, -10.0, 10.0, -10.0, -40.0)
+KINK_DECADES = (2.0, 6.0, 7.5, 8.0, 8.5, 9.5)
+KINK_LEVELS_DB = (40.0, 40.0, -10.0, 10.0, -10.0, -40.0)
 KINK_PHASES = {
-    "lower first": (-100.0, -150.0, -40.0, -200.0, -250.0),
-    "lower last": (-100.0, -125.0, -65.0, -215.0, -260.0),
+    "lower first": (-100.0, -100.0, -150.0, -40.0, -200.0, -250.0),
+    "lower last": (-100.0, -100.0, -125.0, -65.0, -215.0, -260.0),
 }
 
 
 def write_three_crossings(path, order):
     """Write a probe file whose falling crossings have margins 40 and 60 deg in order."""
-    decade = 6.0025 + np.arange(350) / 100
+    decade = 2.0 + np.arange(750) / 100
     level = np.interp(decade, KINK_DECADES, KINK_LEVELS_DB)
     phase = np.interp(decade, KINK_DECADES, KINK_PHASES[order])
     write_probe(path, 10**decade, 10 ** (level / 20) * np.exp(1j * np.radians(phase)))
@@ -526,6 +560,83 @@ def test_loop_bench_reads_only_its_own_cases(tmp_path, monkeypatch, capsys):
     code, figures, _, _ = run("loop", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["pm_r50_deg"] == pytest.approx(70.0, abs=0.2)
+
+
+def write_shaped(path, decades, levels_db, phases, start=2.0, stop=9.0):
+    """Write a probe file whose |T| in dB and phase are linear between the decades given."""
+    decade = np.linspace(start, stop, int(round((stop - start) * 40)) + 1)
+    level = np.interp(decade, decades, levels_db)
+    phase = np.interp(decade, decades, phases)
+    write_probe(path, 10**decade, 10 ** (level / 20) * np.exp(1j * np.radians(phase)))
+
+
+# |T| falls from 80 dB at 100 Hz through 1 at 1 MHz. Below the crossover the
+# phase dips to the value given at 10 kHz, and above it the phase lies 5 deg
+# from -180, which the low band must ignore.
+LOW_BAND_DECADES = (2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 9.0)
+LOW_BAND_LEVELS_DB = (80.0, 60.0, 40.0, 20.0, 0.0, -20.0, -60.0)
+
+
+def write_low_band(path, dip):
+    phases = (-90.0, -120.0, dip, -120.0, -100.0, -175.0, -185.0)
+    write_shaped(path, LOW_BAND_DECADES, LOW_BAND_LEVELS_DB, phases)
+
+
+# A dip to -200 passes through -180 exactly on a point of the sweep
+@pytest.mark.parametrize("dip, expected", [(-200.0, 0.0), (-157.0, 23.0), (-100.0, 60.0)])
+def test_signal_loop_low_band_margin(tmp_path, dip, expected):
+    path = tmp_path / "loop_r50_open.dat"
+    write_low_band(path, dip)
+    worst, crossover, low_band, _, _, crossings = post.signal_loop_case(path)
+    print(f"dip {dip}: low band {low_band:.3f} deg, crossings {crossings}")
+    assert crossover == pytest.approx(1e6, rel=1e-3)
+    assert worst == pytest.approx(80.0, abs=1e-4)
+    assert low_band == pytest.approx(expected, abs=1e-3)
+
+
+def test_signal_loop_margin_does_not_depend_on_the_start_turn(tmp_path):
+    # T negative at the lowest frequency, as with a servo that dominates there
+    path = tmp_path / "loop_r50_open.dat"
+    phases = (182.0, 240.0, 210.0, 240.0, 260.0, 185.0, 175.0)
+    write_shaped(path, LOW_BAND_DECADES, LOW_BAND_LEVELS_DB, phases)
+    worst, crossover, low_band, _, _, _ = post.signal_loop_case(path)
+    print(f"start near 180: margin {worst:.3f} deg, low band {low_band:.3f} deg")
+    assert worst == pytest.approx(80.0, abs=1e-4)
+    assert low_band == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(-157.0, -165.0), (-165.0, -157.0)])
+def test_loop_bench_takes_the_worst_low_band(tmp_path, monkeypatch, capsys, order):
+    write_loop_cases(tmp_path)
+    write_low_band(tmp_path / "loop_r50_ref.dat", order[0])
+    write_low_band(tmp_path / "loop_r50_tx15.dat", order[1])
+    write_low_band(tmp_path / "loop_r200_tx.dat", -160.0)
+    code, figures, _, _ = run("loop", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["pm_low_band_r50_deg"] == pytest.approx(15.0, abs=1e-4)
+    assert figures["pm_low_band_r50_ref_deg"] == pytest.approx(23.0 if order[0] == -157.0
+                                                               else 15.0, abs=1e-4)
+    assert figures["pm_low_band_r200_deg"] == pytest.approx(20.0, abs=1e-4)
+    assert figures["pm_low_band_r200_tx_deg"] == pytest.approx(20.0, abs=1e-4)
+    assert figures["pm_low_band_r200_open_deg"] > 60.0
+
+
+@pytest.mark.parametrize("case", ["r50_tx10", "r200_ref"])
+def test_loop_bench_refuses_a_sweep_from_above_100_hz(tmp_path, monkeypatch, capsys, case):
+    write_loop_cases(tmp_path)
+    write_shaped(tmp_path / f"loop_{case}.dat", LOW_BAND_DECADES, LOW_BAND_LEVELS_DB,
+                 (-90.0, -120.0, -120.0, -120.0, -100.0, -175.0, -185.0), start=3.0)
+    code, figures, _, err = run("loop", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert f"loop_{case}.dat: the sweep starts at 1000 Hz, above 100 Hz" in err
+
+
+def test_loop_bench_refuses_a_loop_without_gain(tmp_path, monkeypatch, capsys):
+    write_loop_cases(tmp_path)
+    write_shaped(tmp_path / "loop_r50_open.dat", (2.0, 9.0), (-1.0, -60.0), (-90.0, -180.0))
+    code, figures, _, err = run("loop", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "not above 1" in err
 
 
 def test_loop_bench_refuses_real_columns(tmp_path, monkeypatch, capsys):

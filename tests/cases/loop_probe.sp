@@ -11,11 +11,11 @@ KOTAR loop probe known-answer deck
 *   vt x y dc 0 ac 1
 *   it 0 x dc 0 ac 0
 * and runs the two AC analyses and writes loop_CASE.dat with:
-*   ac dec 40 1k 1g
+*   ac dec 40 100 1g
 *   set run1 = $curplot
 *   alter @vt[acmag] = 0
 *   alter @it[acmag] = 1
-*   ac dec 40 1k 1g
+*   ac dec 40 100 1g
 *   wrdata loop_CASE.dat {$run1}.v(x) {$run1}.i(vt) v(x) i(vt)
 *   alter @vt[acmag] = 1
 *   alter @it[acmag] = 0
@@ -41,11 +41,11 @@ it 0 x dc 0 ac 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-ac dec 40 1k 1g
+ac dec 40 100 1g
 set run1 = $curplot
 alter @vt[acmag] = 0
 alter @it[acmag] = 1
-ac dec 40 1k 1g
+ac dec 40 100 1g
 wrdata loop_r50_test.dat {$run1}.v(x) {$run1}.i(vt) v(x) i(vt)
 .endc
 .end
