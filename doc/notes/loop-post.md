@@ -21,14 +21,15 @@ of each range.
 
 ## Phase at the start of the sweep
 
-The signal loop is swept from 1 MHz, above the servo's crossover. With IN
-open or behind a transducer, X is driven only through R2, so a second pole
-and the servo's path through X add to the dominant pole there. T then lags
-by 138 to 163 degrees at 1 MHz (163 at fast_hot), with |T| near 50 to
-70 dB. The post refused any phase below -135 degrees at the lowest
-frequency as positive feedback.
+The signal loop was first swept from 1 MHz, above the servo's crossover,
+and the post unwrapped the phase from the lowest frequency, refusing a
+start within 10 degrees of 180. From 100 Hz the servo makes T negative at
+the lowest frequency (see the note on the signal loop below the servo), so
+that rule refused every case.
 
-Fix: a phase between -170 and +45 degrees at the lowest frequency is read
-as negative feedback and unwrapped from there. Within 10 degrees of 180 it
-cannot be told from positive feedback and is still refused. If a real case
-ever lags by more than 170 degrees at 1 MHz, the sweep must start lower.
+Fix: the signal loop is swept from 100 Hz, and each crossing's margin is
+180 degrees plus the phase of T wrapped into (-360, 0], which does not
+depend on where the phase starts. The low band is judged on its own
+figure, `pm_low_band_CASE_deg`, the least distance of the phase from
+-180 degrees below the top crossover wherever |T| is above 1. The bias
+loop, swept from 1 Hz, keeps the unwrapped reading.
