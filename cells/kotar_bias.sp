@@ -93,13 +93,13 @@ xrsn vdd sense vss rppd w=10u l=3.6u
 xrref vdd ref vss rppd w=1u l=9u
 xmrefs ref vn2 vss vss sg13_hv_nmos w=5.7u l=2u
 xmsa gs gs sa1 vdd sg13_lv_pmos w=2u l=1u
-xmsad sa1 vss sense vdd sg13_hv_pmos w=4u l=0.45u
+xmsad sa1 vss sense vdd sg13_hv_pmos w=20u l=0.45u ng=2
 xmsas gs vn2 sa2 vss sg13_hv_nmos w=0.5u l=2u
-xmsasd sa2 vdd vss vss sg13_hv_nmos w=4u l=0.45u
+xmsasd sa2 vdd vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 xmsb vpf gs sb1 vdd sg13_lv_pmos w=2u l=1u
-xmhu sb1 hold ref vdd sg13_hv_pmos w=4u l=0.45u
+xmhu sb1 hold ref vdd sg13_hv_pmos w=20u l=0.45u ng=2
 xmsbs vpf vn2 sb2 vss sg13_hv_nmos w=0.5u l=2u
-xmhd sb2 holdb vss vss sg13_hv_nmos w=4u l=0.45u
+xmhd sb2 holdb vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * servo hold, both branches cut at their sources while hold is high
 * The switches sit at the sources, where they have full gate drive, and the
