@@ -4,8 +4,10 @@ The servo's pair and the IREF mirrors drive the fold source's gate, and the
 fold source's transconductance turns their noise into current at D, inside
 the current feedback. Above the servo's crossover this noise falls as
 1/f squared, so it sets the noise figure at the low end of the band. With
-the servo steering the whole fold source, the noise bench gave these
-figures (extracted core with the other blocks' schematics):
+the servo steering the whole fold source and the servo's hold switches at
+4 um, the noise bench gave these figures (extracted core with the other
+blocks' schematics). With the 20 um hold switches the 50 ohm figures at tt
+are 7.29, 4.72 and 3.80 dB.
 
 | point | 50 ohm, tt | 50 ohm, slow_cold | 50 ohm, fast_hot | 200 ohm, tt | 200 ohm, fast_hot |
 |---|---|---|---|---|---|
