@@ -7,13 +7,15 @@ KOTAR recovery from an overload burst
 .param high_range = 0
 
 * A 5 mV pilot at 2 MHz gives about 1 mV at the pad and 10 mV at the load,
-* small enough to stay linear. The 200 mV burst puts 0.28 to 0.30 Vpp on the
-* pad for ten cycles, more than five times the 50 mVpp of full scale, because
-* the saturated amplifier no longer matches the source.
+* small enough to stay linear. The low burst of 200 mV puts 0.28 to 0.30 Vpp
+* on the pad for ten cycles, more than five times the 50 mVpp of full scale,
+* because the saturated amplifier no longer matches the source. The high
+* burst is sized at each corner for 1 Vpp on the pad, the clamp level of a
+* diode T/R switch, from a short run up to 1 us into a trial burst.
 .param pilot_peak = 5m
 .param burst_peak = 200m
-.param burst_start = 30u
-.param burst_stop = 32u
+.param burst_start = 26u
+.param burst_stop = 28u
 .param burst_edge = 50n
 
 * ramp the supplies
@@ -51,19 +53,55 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(in) v(vddx) v(outl) v(envelope)
+set high_guess = 0.7
+set pad_target = 1.0
 
 foreach range 0 1
   alterparam high_range = $range
+
+  * run the low burst
+  alterparam burst_peak = 200m
   reset
-  echo overload: range $range, burst from 30 to 32 us
-  tran 1n 50u 20u 3.9n uic
+  echo overload: range $range, low burst from 26 to 28 us
+  tran 1n 42u 18u 3.9n uic
   let vpad = v(in)
   let vload = v(vddx) - v(outl)
   let burst = v(envelope) > 0
   if $range = 0
-    wrdata overload_r50.dat vpad vload burst
+    wrdata overload_r50_low.dat vpad vload burst
   else
-    wrdata overload_r200.dat vpad vload burst
+    wrdata overload_r200_low.dat vpad vload burst
+  end
+
+  * size the high burst from the pad swing 0.4 to 1 us into a trial burst
+  alterparam burst_peak = $high_guess
+  reset
+  echo overload: range $range, sizing the high burst
+  tran 1n 27u 25u 3.9n uic
+  let padmax = 0
+  let padmin = 0
+  meas tran padmax max v(in) from=26.4u to=27u > /dev/null
+  meas tran padmin min v(in) from=26.4u to=27u > /dev/null
+  let padswing = padmax - padmin
+  if padswing < 0.1
+    echo overload: the trial burst puts only $&padswing Vpp on the pad
+    quit 1
+  end
+  let highpeak = $high_guess * $pad_target / padswing
+  echo overload: trial pad swing $&padswing Vpp, high burst $&highpeak V
+
+  * run the high burst
+  alterparam burst_peak = $&highpeak
+  reset
+  echo overload: range $range, high burst from 26 to 28 us
+  tran 1n 42u 18u 3.9n uic
+  let vpad = v(in)
+  let vload = v(vddx) - v(outl)
+  let burst = v(envelope) > 0
+  if $range = 0
+    wrdata overload_r50_high.dat vpad vload burst
+  else
+    wrdata overload_r200_high.dat vpad vload burst
   end
 end
 .endc

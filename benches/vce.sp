@@ -21,10 +21,10 @@ vrange rangesrc 0 pwl(0 0 51.5u 0 51.51u {dvdd})
 
 * Start the first tone 11 us after the PD release, past the 10 us settling
 * allowance. Each 5 us tone has 400 ns linear edges, to avoid ringing the
-* cable, and each amplitude gives 250 mV of fundamental at the load (500 mVpp)
-* at tt.
-.param amp50 = 0.0543
-.param amp200 = 0.0539
+* cable. The control block sizes both amplitudes for 500 mVpp on the load at
+* the corner being run, from guesses that give that at tt.
+.param amp50 = 0
+.param amp200 = 0
 .func envelope(start, stop) {max(0, min(1, min(time - start, stop - time) / 400n))}
 bsource50 echo50 0 v = {amp50} * sin(2 * pi * 5e6 * time) * envelope(46u, 51u)
 bsource200 echo200 0 v = {amp200} * sin(2 * pi * 5e6 * time) * envelope(52.5u, 57.5u)
@@ -70,6 +70,36 @@ save dvdd iref out pd range vdd vss xdut.vpf xdut.xloop.c2 xdut.xloop.sense xdut
 + xdut.xloop.xout.c3a2 xdut.xloop.xout.c3a3 xdut.xloop.xout.c3a4 xdut.xloop.xout.c3b1
 + xdut.xloop.xout.c3b2 xdut.xloop.xout.c3b3 xdut.xloop.xout.c3b4 xdut.xloop.xout.c5
 + xdut.xloop.xout.f xdut.xloop.xout.ga xdut.xloop.xout.gb xdut.xloop.xout.sf
+
+save vddx outl
+
+* size both tones from the load swing over the flat part of each
+set guess50 = 0.0543
+set guess200 = 0.0539
+alterparam amp50 = $guess50
+alterparam amp200 = $guess200
+reset
+echo vce: sizing run up to the end of the second tone
+tran 1n 58u 45u 4n uic
+let vload = v(vddx) - v(outl)
+let pp50 = 0
+let pp200 = 0
+meas tran pp50 pp vload from=47u to=50u > /dev/null
+meas tran pp200 pp vload from=53.5u to=56.5u > /dev/null
+if pp50 < 0.2
+  echo vce: the 50 ohm sizing tone gives only $&pp50 Vpp on the load
+  quit 1
+end
+if pp200 < 0.2
+  echo vce: the 200 ohm sizing tone gives only $&pp200 Vpp on the load
+  quit 1
+end
+let sized50 = $guess50 * 0.5 / pp50
+let sized200 = $guess200 * 0.5 / pp200
+echo vce: sizing gave $&pp50 and $&pp200 Vpp, tones of $&sized50 and $&sized200 V
+alterparam amp50 = $&sized50
+alterparam amp200 = $&sized200
+reset
 
 echo vce: ramp and PD pulse then tones in both ranges then a power cycle with PD high
 tran 1n 86u 0 4n uic

@@ -12,7 +12,10 @@ were run against it, and slips were planted in a copy of the measurement code
 to see which ones its tests missed. Each suspected cause was then confirmed by
 one controlled change in a scratch copy. Rows 23 to 26 come from drawing
 the core, its DRC, its LVS and the benches on its extracted netlist. Row 27
-comes from checking the model against the transistors.
+comes from checking the model against the transistors. Rows 28 to 39
+come from running the amplifier with its drawn core in the cases that its
+benches left out: a transmit pulse at the pad, fast supply ramps, the loop
+below 1 MHz, power-down edges, the drawn wiring and the measurement code.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +234,62 @@ comes from checking the model against the transistors.
        whole sweep.
      - s11 bench in both configurations, and the model bench's own transistor
        S11 over the same band, which agrees with it
+   * - 28
+     - A 2 us burst of about 1 Vpp at the pad puts Vce 1.63 V on every output
+       unit at tt (1.57 V at fast_hot), 2.03 to 2.17 V across the stage 1
+       load's LV PMOS and 1.47 V across MF, and Q1 saturates (design review
+       after the drawn core, finding 23).
+     - blocks the vce and LV device rows
+     - Planned: a current floor in every unit, a clamp on c2, the servo held
+       while the units are out of range. A first design (c2 follower, 25 uA
+       floor, overload detector on the servo's hold input) reached 1.53 V and
+       1.45 V at tt and broke startup_pd at slow_cold, so it was not kept.
+       The servo's hold input is built and tied low.
+     - overload bench at 0.3 and 1 Vpp, each sized at the corner (rows
+       overload_recovery and overload_recovery_fast, open); the vce bench
+       does not play the burst yet (signoff/pending); note on the output
+       stage through a 1 Vpp burst
+   * - 29
+     - A 1 us supply ramp puts 2.30 V drain-source (1.86 V gate-drain) on
+       the Q3B and Q5 LV cascodes for about 2 us, because their gate line
+       comes up after OUT (finding 24).
+     - blocks the LV device rows
+     - Planned: an HV path that pulls the cascode gate lines up with VDD
+       until the replica carries its current. The catches tried with the
+       first overload design brought the cascodes below 1.32 V but left MF at
+       1.74 V at slow_cold.
+     - startup bench with 1, 10 and 100 us ramps; the vce bench does not
+       ramp in 1 us yet (signoff/pending)
+   * - 30
+     - Swept from 1 kHz, the signal loop's phase lies past -180 degrees from
+       about 250 kHz down while its gain is 75 to 97 dB, which the 1 MHz start
+       of the sweep hid (finding 25).
+     - risk of a latch
+     - The loop bench sweeps from 100 Hz and prints pm_low_band. With B held
+       the servo closes a positive loop of its own through D, R2, X and E, so
+       T at B is negative at DC and no servo zero lifts it; the servo's
+       correction must leave the path from D through X to E.
+     - loop bench from 100 Hz, rows pm_low_band_r50 and pm_low_band_r200
+       (open, three attempts); note on the signal loop's low band
+   * - 31
+     - The 50 ohm noise figure is 7.3 dB at 1 MHz and 4.7 dB at 2 MHz at
+       typical, because the servo pair and the IREF mirrors drive the fold
+       source's gate (finding 26).
+     - degrades 2 to 3 MHz probes
+     - A servo trimming a fifth of the fold was tried three ways. At a fixed
+       bias-loop crossover the noise at D is set by the servo pair's own
+       input noise, whatever fraction it trims, so none was kept.
+     - noise bench at 1, 2, 5, 10, 20 and 40 MHz, rows nf_r50_2mhz (open)
+       and nf_r200_2mhz; note on the noise figure below 2 MHz
+   * - 32
+     - Power-down entry kicks the load to 0.81 V for about 50 ns, a release
+       overshoots for 1.9 us, and the wake-up takes 8.7 us (10.6 us at the
+       passives crossing) (finding 27).
+     - degrades a duty-cycled patch
+     - Planned: the servo held and preset through the release and the
+       cascode gates following the units' current instead of the fixed hold.
+       Not built yet.
+     - startup bench, rows wake and pd_load_peak (open)
    * - 33
      - R1's 1.22 mA passed single Via1 and Via2 cuts (0.4 mA a cut in the
        kit's tech LEF) and 0.5 um of Metal2 and Metal3 (2.44 mA/um against
@@ -274,14 +333,35 @@ comes from checking the model against the transistors.
        fault
    * - 37
      - The power bench printed -0.001 or 0 mW on a failed measure, which
-       passed its row; the THD posts accepted a record cut short; the rule
+       passed its row; the THD and startup posts accepted a record cut short;
+       the vce bench sized its tones at tt, so slow_cold played about
+       460 mVpp; the rule
        script skipped its netlist check on an empty --netlist; slips planted
        in the model bench (its gain error without abs or from one range, the
-       S11 band ends dropped) passed its tests (finding 32).
+       S11 band ends dropped) and the vce post reading half its record
+       passed their tests (finding 32).
      - a row could pass on no result
      - The power bench writes its record and a post averages it, failing on a
-       missing or short record; the THD posts check the record's end; the
-       rule script fails on an empty netlist path; tests for the model
-       bench's figures in both orders and at both band ends.
+       missing or short record; the THD and startup posts check the record's
+       end; the vce bench sizes its tones at each corner from a first run;
+       the rule script fails on an empty netlist path; tests for the model
+       bench's figures in both orders and at both band ends, and for the vce
+       maximum late in the record.
      - unit tests (test_post, test_rules, test_model), each failing on the
        code before the change
+   * - 38
+     - The model_gain row is met by the plain hand formula within 0.08 dB,
+       and the model's noise leaves out the bias block (0.34 dB low at 5 MHz,
+       3.4 dB at 1 MHz) (finding 33).
+     - the model proves little
+     - Planned: the servo, the mirrors and Q1's parasitic base resistance in
+       the model's noise, from block simulations at the corner. Not built
+       yet.
+     - signoff/pending (model_noise)
+   * - 39
+     - No bench places the pad's own protection at IN or OUT, so S11, noise
+       and overload leave out its capacitance and clamping (finding 35).
+     - degrades every input row
+     - Planned: the kit's analog pad cell at IN and OUT in the fixture. Not
+       built yet.
+     - signoff/pending (pad_cells)

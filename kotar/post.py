@@ -400,16 +400,60 @@ def startup_file(path, with_ramp):
     return data.T, events
 
 
+# Planned stop of each startup record and the supply ramp it holds
+STARTUP_FILES = {
+    "startup.dat": (70e-6, 10e-6),
+    "startup_pdramp.dat": (60e-6, 10e-6),
+    "startup_ramp1us.dat": (25e-6, 1e-6),
+    "startup_ramp100us.dat": (125e-6, 100e-6),
+}
+RAMP_FIGURES = {1e-6: "ramp_settle_1us_us", 10e-6: "ramp_settle_us", 100e-6: "ramp_settle_100us_us"}
+
+
+def ramp_file(path):
+    """Read a startup file with PD low throughout and settle its supply ramp."""
+    _, data = read_wrdata(path, "time", rows=10, names=["idd", "vout", "vddx", "pdx"])
+    time, idd, vout, vddx, pdx = data.T
+    with reading(path):
+        supply = measure.mean_over(time, vddx, time[-1] - 1e-6, time[-1])
+        if np.max(pdx) > 0.1 * supply:
+            raise MeasureError("PD goes high in a record of a ramp with PD low")
+        ramp_end = measure.first_reach(time, vddx, 0.999 * supply)
+        settle = measure.startup_settle(time, idd, vout, ramp_end, time[-1])
+    return ramp_end, settle
+
+
+def pd_load_peak(path):
+    """Return the largest voltage across the load from the first PD edge to the end."""
+    _, data = read_wrdata(path, "time", rows=10, names=["idd", "vout", "vddx", "pdx"])
+    time, _, vout, vddx, pdx = data.T
+    with reading(path):
+        _, starts, _ = measure.edges(time, pdx, np.max(pdx))
+        after = time >= starts[0]
+        load = vddx[after] - vout[after]
+        peak = int(np.argmax(np.abs(load)))
+    return abs(load[peak]), time[after][peak]
+
+
 def startup(folder):
-    """Settling after the supply ramp and after each power-down release."""
+    """Settling after each supply ramp and after each power-down release, and the load's peak."""
     notes = []
-    ramp_settle, pd_settles, pd_currents = None, [], []
-    for name in ("startup.dat", "startup_pdramp.dat"):
-        _, events = startup_file(folder / name, with_ramp=name == "startup.dat")
+    ramp_settles, pd_settles, pd_currents, load_peaks = {}, [], [], []
+    for name, (planned, ramp) in STARTUP_FILES.items():
+        path = folder / name
+        _, data = read_wrdata(path, "time", rows=10, names=["idd", "vout", "vddx", "pdx"])
+        check_end(path, data[:, 0], planned)
+        if name in ("startup_ramp1us.dat", "startup_ramp100us.dat"):
+            at, settle = ramp_file(path)
+            ramp_settles[ramp] = settle
+            notes.append(f"{name}: ramp ends at {at * 1e6:.4g} us, settles in "
+                         f"{settle * 1e6:.4g} us")
+            continue
+        _, events = startup_file(path, with_ramp=name == "startup.dat")
         for event in events:
             at, settle = event["at"], event["settle"]
             if event["kind"] == "ramp":
-                ramp_settle = settle
+                ramp_settles[ramp] = settle
                 notes.append(f"{name}: ramp ends at {at * 1e6:.4g} us, "
                              f"settles in {settle * 1e6:.4g} us")
             else:
@@ -417,11 +461,17 @@ def startup(folder):
                 pd_settles.append(settle)
                 notes.append(f"{name}: PD release at {at * 1e6:.4g} us, settles in "
                              f"{settle * 1e6:.4g} us, {event['current'] * 1e6:.4g} uA before it")
+        peak, at = pd_load_peak(path)
+        load_peaks.append(peak)
+        notes.append(f"{name}: largest load voltage after the first PD edge {peak:.4g} V "
+                     f"at {at * 1e6:.4g} us")
 
-    figures = [
-        ("ramp_settle_us", ramp_settle * 1e6),
+    figures = [(RAMP_FIGURES[ramp], ramp_settles[ramp] * 1e6) for ramp in sorted(RAMP_FIGURES)]
+    figures += [
         ("pd_settle_us", max(pd_settles) * 1e6),
+        ("wake_us", max(pd_settles) * 1e6),
         ("pd_idd_ua", max(pd_currents) * 1e6),
+        ("pd_load_peak_v", max(load_peaks)),
     ]
     return figures, notes
 
@@ -604,16 +654,24 @@ def main_function(folder):
     return figures, notes
 
 
-OVERLOAD_END = 50e-6
+OVERLOAD_END = 42e-6
 PILOT = 2e6
 QUIET = 4e-6
+OVERLOAD_CASES = ("r50", "r200")
+OVERLOAD_LEVELS = ("low", "high")
+
+# The high burst is sized for 1 Vpp on the pad, measured after its first 300 ns
+OVERLOAD_PAD_VPP = 1.0
+OVERLOAD_PAD_TOLERANCE = 0.1
+OVERLOAD_PAD_SETTLE = 300e-9
 
 
 def overload_file(path):
     """Read one overload file and measure its recovery and the quiet residual after it.
 
     Returns a dict with the columns (time, vpad, vload, burst), the burst's
-    rise and fall, overload_recovery's result and quiet, the residual in Vpp.
+    rise and fall, overload_recovery's result, quiet (the residual in Vpp)
+    and pad (the pad's peak-to-peak over the burst after its first 300 ns).
     """
     _, data = read_wrdata(path, "time", rows=10, names=["vpad", "vload", "burst"])
     time, vpad, vload, burst = data.T
@@ -626,6 +684,9 @@ def overload_file(path):
                 f"the burst column has {len(edges)} edges, not exactly one burst"
             )
         rise, fall = edges
+        if fall - rise <= OVERLOAD_PAD_SETTLE:
+            raise MeasureError(f"the burst lasts only {(fall - rise) * 1e9:.0f} ns")
+        pad = float(np.ptp(measure.clip(time, vpad, rise + OVERLOAD_PAD_SETTLE, fall)[1]))
 
         # Measure the recovery and the residual once the load is quiet
         result = measure.overload_recovery(time, vpad, vload, PILOT, rise, fall)
@@ -638,28 +699,38 @@ def overload_file(path):
             )
         quiet = measure.tone_fit_residual(time, vload, PILOT, quiet_start, time[-1])
     return {"time": time, "vpad": vpad, "vload": vload, "burst": burst,
-            "rise": rise, "fall": fall, "result": result, "quiet": quiet}
+            "rise": rise, "fall": fall, "result": result, "quiet": quiet, "pad": pad}
 
 
 def overload(folder):
-    """Recovery after a 5 MHz burst far above full scale, and the quiet residual."""
+    """Recovery after a 5 MHz burst far above full scale at two levels, and the quiet residual."""
     figures, notes, recoveries, quiets = [], [], [], []
-    for case in ("r50", "r200"):
-        path = folder / f"overload_{case}.dat"
-        record = overload_file(path)
-        result, quiet = record["result"], record["quiet"]
-        recoveries.append(result["recovery"])
-        quiets.append(quiet)
-        figures += [
-            (f"overload_recovery_{case}_us", result["recovery"] * 1e6),
-            (f"overload_quiet_{case}_mvpp", quiet * 1e3),
-        ]
-        notes.append(f"{path.name}: burst {record['rise'] * 1e6:.4g} to "
-                     f"{record['fall'] * 1e6:.4g} us, idle level "
-                     f"{result['level'] * 1e3:.4g} mV and pilot gain "
-                     f"{20 * np.log10(abs(result['gain'])):.2f} dB, level back after "
-                     f"{result['level_recovery'] * 1e6:.4g} us, gain after "
-                     f"{result['gain_recovery'] * 1e6:.4g} us")
+    for case in OVERLOAD_CASES:
+        for level in OVERLOAD_LEVELS:
+            path = folder / f"overload_{case}_{level}.dat"
+            record = overload_file(path)
+            result, quiet, pad = record["result"], record["quiet"], record["pad"]
+
+            # Check that the high burst reached its level on the pad
+            if level == "high" and abs(pad / OVERLOAD_PAD_VPP - 1) > OVERLOAD_PAD_TOLERANCE:
+                raise MeasureError(
+                    f"{path.name}: the pad swings {pad:.4g} Vpp during the burst, "
+                    f"{OVERLOAD_PAD_VPP * (1 - OVERLOAD_PAD_TOLERANCE):.3g} to "
+                    f"{OVERLOAD_PAD_VPP * (1 + OVERLOAD_PAD_TOLERANCE):.3g} Vpp needed"
+                )
+            recoveries.append(result["recovery"])
+            quiets.append(quiet)
+            figures += [
+                (f"overload_recovery_{case}_{level}_us", result["recovery"] * 1e6),
+                (f"overload_quiet_{case}_{level}_mvpp", quiet * 1e3),
+                (f"overload_pad_{case}_{level}_vpp", pad),
+            ]
+            notes.append(f"{path.name}: burst {record['rise'] * 1e6:.4g} to "
+                         f"{record['fall'] * 1e6:.4g} us with {pad:.3g} Vpp on the pad, idle "
+                         f"level {result['level'] * 1e3:.4g} mV and pilot gain "
+                         f"{20 * np.log10(abs(result['gain'])):.2f} dB, level back after "
+                         f"{result['level_recovery'] * 1e6:.4g} us, gain after "
+                         f"{result['gain_recovery'] * 1e6:.4g} us")
     figures += [
         ("overload_recovery_us", max(recoveries) * 1e6),
         ("overload_quiet_mvpp", max(quiets) * 1e3),

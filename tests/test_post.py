@@ -656,72 +656,134 @@ def test_loop_bench_refuses_real_columns(tmp_path, monkeypatch, capsys):
 # Start-up
 
 
-def write_startup(folder, pd_current, release_tau, stop_after=20e-6):
-    """Write startup.dat: a 10 us supply ramp, then PD high from 25 to 30 us."""
-    time = ragged_grid(30.005e-6 + stop_after, 1e-9, 20e-9, seed=21,
-                       corners=[10e-6, 25e-6, 25.001e-6, 25.005e-6, 25.01e-6,
-                                30e-6, 30.001e-6, 30.005e-6, 30.01e-6])
-    ramp_end, assert_at, release = 9.99e-6, 25.005e-6, 30.005e-6
+IDLE_LOAD = 0.33
+ENTRY_KICK = 0.6
+
+
+def write_startup(folder, pd_current, release_tau, stop=70e-6, kick=ENTRY_KICK):
+    """Write startup.dat: a 10 us supply ramp, then PD high from 40 to 50 us.
+
+    The load idles at 0.33 V and takes a kick of kick volts 0.2 us into the PD entry.
+    """
+    time = ragged_grid(stop, 1e-9, 20e-9, seed=21,
+                       corners=[10e-6, 40e-6, 40.001e-6, 40.005e-6, 40.01e-6,
+                                50e-6, 50.001e-6, 50.005e-6, 50.01e-6])
+    ramp_end, assert_at, release = 9.99e-6, 40.005e-6, 50.005e-6
     vddx = 2.5 * np.clip(time / 10e-6, 0, 1)
-    pdx = 1.2 * (np.clip((time - 25e-6) / 10e-9, 0, 1) - np.clip((time - 30e-6) / 10e-9, 0, 1))
+    pdx = 1.2 * (np.clip((time - 40e-6) / 10e-9, 0, 1) - np.clip((time - 50e-6) / 10e-9, 0, 1))
     ramp = np.maximum(time - ramp_end, 0)
     woken = np.maximum(time - release, 0)
     running = (time >= ramp_end) & (time < assert_at)
     idd = np.select([time < ramp_end, running, time < release],
                     [2e-3 * time / ramp_end, 2e-3 * (1 + 0.5 * np.exp(-ramp / 1e-6)), pd_current],
                     2e-3 * (1 - 0.9 * np.exp(-woken / 0.3e-6)))
-    vout = np.select([time < ramp_end, running, time < release],
-                     [0, 1 + 0.1 * np.exp(-ramp / 0.5e-6), 0],
-                     1 - np.exp(-woken / release_tau))
+    entry = kick * np.exp(-(((time - 40.2e-6) / 100e-9) ** 2))
+    load = np.select([time < ramp_end, running, time < release],
+                     [0, IDLE_LOAD + 0.1 * np.exp(-ramp / 0.5e-6), entry],
+                     IDLE_LOAD * (1 - np.exp(-woken / release_tau)))
     write_wrdata(folder / "startup.dat", ["time", "idd", "vout", "vddx", "pdx"],
-                 [time, idd, vout, vddx, pdx])
+                 [time, idd, vddx - load, vddx, pdx])
 
 
-def write_pdramp(folder, pd_current, release_tau):
-    """Write startup_pdramp.dat: a 10 us supply ramp with PD high until 15 us."""
-    time = ragged_grid(35e-6, 1e-9, 20e-9, seed=22,
-                       corners=[10e-6, 15e-6, 15.001e-6, 15.005e-6, 15.01e-6])
-    release = 15.005e-6
+def write_pdramp(folder, pd_current, release_tau, stop=60e-6, overshoot=0.0):
+    """Write startup_pdramp.dat: a 10 us supply ramp with PD high until 40 us.
+
+    The load wakes to 0.33 V with a bump of overshoot volts 5 us after the release.
+    """
+    time = ragged_grid(stop, 1e-9, 20e-9, seed=22,
+                       corners=[10e-6, 40e-6, 40.001e-6, 40.005e-6, 40.01e-6])
+    release = 40.005e-6
     vddx = 2.5 * np.clip(time / 10e-6, 0, 1)
-    pdx = 1.2 * (1 - np.clip((time - 15e-6) / 10e-9, 0, 1))
+    pdx = 1.2 * (1 - np.clip((time - 40e-6) / 10e-9, 0, 1))
     woken = np.maximum(time - release, 0)
     idd = np.where(time < release, pd_current, 2e-3 * (1 - 0.9 * np.exp(-woken / 0.3e-6)))
-    vout = np.where(time < release, 0, 1 - np.exp(-woken / release_tau))
+    load = np.where(time < release, 0, IDLE_LOAD * (1 - np.exp(-woken / release_tau))
+                    + overshoot * np.exp(-(((woken - 5e-6) / 0.1e-6) ** 2)))
     write_wrdata(folder / "startup_pdramp.dat", ["time", "idd", "vout", "vddx", "pdx"],
-                 [time, idd, vout, vddx, pdx])
+                 [time, idd, vddx - load, vddx, pdx])
+
+
+def write_ramp(folder, ramp, tau, stop=None, pd_pulse=False):
+    """Write the record of a ramp of ramp seconds with PD low, settling with tau."""
+    stop = stop or {1e-6: 25e-6, 100e-6: 125e-6}[ramp]
+    name = {1e-6: "startup_ramp1us.dat", 100e-6: "startup_ramp100us.dat"}[ramp]
+    time = ragged_grid(stop, 1e-9, 20e-9, seed=23, corners=[ramp])
+    vddx = 2.5 * np.clip(time / ramp, 0, 1)
+    pdx = 1.2 * ((time > 0.5 * stop) & (time < 0.6 * stop)) if pd_pulse else 0 * time
+    after = np.maximum(time - ramp, 0)
+    idd = 2e-3 * np.clip(time / ramp, 0, 1) * (1 + 0.5 * np.exp(-after / tau))
+    load = np.where(time < ramp, 0, IDLE_LOAD * (1 - np.exp(-after / tau)))
+    write_wrdata(folder / name, ["time", "idd", "vout", "vddx", "pdx"],
+                 [time, idd, vddx - load, vddx, pdx])
+
+
+def write_startup_set(folder, currents=(5e-6, 8e-6), taus=(0.5e-6, 0.8e-6), ramp_taus=(1e-6, 2e-6),
+                      **options):
+    """Write the four startup records."""
+    write_startup(folder, currents[0], taus[0], **options.get("startup", {}))
+    write_pdramp(folder, currents[1], taus[1], **options.get("pdramp", {}))
+    write_ramp(folder, 1e-6, ramp_taus[0], **options.get("ramp1us", {}))
+    write_ramp(folder, 100e-6, ramp_taus[1], **options.get("ramp100us", {}))
+
+
+def settle_by_load(tau):
+    """Return the time for the load to settle within 5 mV after a step of IDLE_LOAD."""
+    return tau * np.log(IDLE_LOAD / 5e-3)
 
 
 @pytest.mark.parametrize("currents, taus", [((5e-6, 8e-6), (0.5e-6, 0.8e-6)),
                                             ((8e-6, 5e-6), (0.8e-6, 0.5e-6))])
-def test_startup_bench(tmp_path, monkeypatch, capsys, currents, taus):
-    write_startup(tmp_path, currents[0], taus[0])
-    write_pdramp(tmp_path, currents[1], taus[1])
+@pytest.mark.parametrize("ramp_taus", [(1e-6, 2e-6), (2e-6, 1e-6)])
+def test_startup_bench(tmp_path, monkeypatch, capsys, currents, taus, ramp_taus):
+    write_startup_set(tmp_path, currents, taus, ramp_taus)
     code, figures, _, _ = run("startup", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["ramp_settle_us"] == pytest.approx(np.log(50), abs=0.005)
-    assert figures["pd_settle_us"] == pytest.approx(max(taus) * 1e6 * np.log(200), abs=0.005)
+    # The ramp ends where the supply reaches 99.9% of its final value
+    for (ramp, length), tau in zip((("1us", 1e-6), ("100us", 100e-6)), ramp_taus):
+        assert figures[f"ramp_settle_{ramp}_us"] == pytest.approx(
+            (max(settle_by_load(tau), tau * np.log(50)) + 1e-3 * length) * 1e6, abs=0.005)
+    wake = max(max(taus) * 1e6 * np.log(IDLE_LOAD / 5e-3), 0.3 * np.log(90))
+    assert figures["pd_settle_us"] == pytest.approx(wake, abs=0.005)
+    assert figures["wake_us"] == pytest.approx(wake, abs=0.005)
     assert figures["pd_idd_ua"] == pytest.approx(8.0, rel=1e-6)
 
 
-def test_startup_bench_needs_time_after_the_release(tmp_path, monkeypatch, capsys):
-    write_startup(tmp_path, 5e-6, 0.5e-6, stop_after=1.5e-6)
-    write_pdramp(tmp_path, 5e-6, 0.5e-6)
-    code, _, _, err = run("startup", tmp_path, monkeypatch, capsys)
-    assert code == 1
-    assert "startup.dat" in err and "needed" in err
+@pytest.mark.parametrize("kick, overshoot", [(0.6, 0.2), (0.3, 0.45)])
+def test_startup_bench_takes_the_load_peak(tmp_path, monkeypatch, capsys, kick, overshoot):
+    write_startup_set(tmp_path, startup={"kick": kick}, pdramp={"overshoot": overshoot})
+    code, figures, _, _ = run("startup", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["pd_load_peak_v"] == pytest.approx(max(kick, IDLE_LOAD + overshoot), abs=5e-3)
+
+
+@pytest.mark.parametrize("record, planned", [("startup", 70), ("pdramp", 60), ("ramp1us", 25),
+                                             ("ramp100us", 125)])
+def test_startup_bench_refuses_a_record_cut_short(tmp_path, monkeypatch, capsys, record, planned):
+    stop = (planned - 0.5) * 1e-6
+    write_startup_set(tmp_path, **{record: {"stop": stop}})
+    code, figures, _, err = run("startup", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert f"ends at {planned - 0.5:g} us, before its planned end at {planned} us" in err
+
+
+def test_startup_bench_refuses_pd_in_a_ramp_record(tmp_path, monkeypatch, capsys):
+    write_startup_set(tmp_path, ramp100us={"pd_pulse": True})
+    code, figures, _, err = run("startup", tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "startup_ramp100us.dat" in err and "PD goes high" in err
 
 
 def test_startup_bench_refuses_swapped_files(tmp_path, monkeypatch, capsys):
-    write_pdramp(tmp_path, 5e-6, 0.5e-6)
+    write_startup_set(tmp_path)
     shutil.copy(tmp_path / "startup_pdramp.dat", tmp_path / "startup.dat")
     code, _, _, err = run("startup", tmp_path, monkeypatch, capsys)
     assert code == 1
-    assert "PD is high" in err
+    assert "startup.dat" in err
 
 
 def test_startup_bench_checks_the_names(tmp_path, monkeypatch, capsys):
-    write_startup(tmp_path, 5e-6, 0.5e-6)
-    write_pdramp(tmp_path, 5e-6, 0.5e-6)
+    write_startup_set(tmp_path)
     path = tmp_path / "startup_pdramp.dat"
     _, rows = path.read_text().split("\n", 1)
     path.write_text(" time vout idd vddx pdx\n" + rows)
@@ -744,12 +806,12 @@ def pulse(time, at, width=0.1e-6):
 
 
 def write_vce(folder, bump="q2", tone_dip="q1", outside_dip="q3", windows=TONE_WINDOWS,
-              stop=86e-6, names=None, last="tone"):
-    """Write vce.dat with known peaks: a bump at 3 us, a dip at 48 us and a deeper one at 40 us."""
+              stop=86e-6, names=None, last="tone", bump_at=3e-6):
+    """Write vce.dat with known peaks: a bump at bump_at, a dip at 48 us and a deeper one at 40 us."""
     time = np.linspace(0, stop, int(round(stop / 10e-9)) + 1)
     columns = {}
     for name, base in VCE_BASES.items():
-        columns[name] = (base + 0.3 * (name == bump) * pulse(time, 3e-6)
+        columns[name] = (base + 0.3 * (name == bump) * pulse(time, bump_at)
                          - 0.5 * (name == tone_dip) * pulse(time, 48e-6)
                          - 0.8 * (name == outside_dip) * pulse(time, 40e-6))
     tone = sum(((time >= begin) & (time <= end)).astype(float) for begin, end in windows)
@@ -818,6 +880,17 @@ def test_vce_bench_refuses_bad_records(tmp_path, monkeypatch, capsys, vce_option
     code, figures, _, err = run("vce", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
     assert message in err
+
+
+@pytest.mark.parametrize("bump_at", [3e-6, 59.5e-6, 85e-6])
+def test_vce_bench_takes_the_maximum_over_the_whole_record(tmp_path, monkeypatch, capsys,
+                                                           bump_at):
+    write_vce(tmp_path, "q3", bump_at=bump_at)
+    write_mos(tmp_path)
+    code, figures, out, _ = run("vce", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["vce_max_v"] == pytest.approx(VCE_BASES["q3"] + 0.3, abs=1e-6)
+    assert f"largest on q3 at {bump_at * 1e6:.4g} us" in out
 
 
 def test_vce_bench_needs_both_files(tmp_path, monkeypatch, capsys):
@@ -982,46 +1055,55 @@ def test_main_bench_refuses_bad_records(tmp_path, monkeypatch, capsys, case, opt
 # Overload
 
 
-OVERLOAD_RISE, OVERLOAD_FALL = 30.0005e-6, 32.0005e-6
+OVERLOAD_RISE, OVERLOAD_FALL = 26.0005e-6, 28.0005e-6
 IDLE_LEVEL = 0.32
 PILOT_GAIN = -10.0
 STRIDE, WINDOW = 50e-9, 1e-6
+BURST_PEAKS = {"low": 0.15, "high": 0.5}
 
 
-def write_overload(folder, case, level_step=0.05, level_tau=0.2e-6, gain_dip=0.0, gain_tau=1e-6,
-                   ripple=0.6e-3, bursts=((30e-6, 32e-6),), stop=50e-6, drift=0.0, glitch=None,
-                   names=("vpad", "vload", "burst")):
-    """Write overload_CASE.dat with a known recovery of the load level and pilot gain.
+def write_overload(folder, case, level="low", level_step=0.05, level_tau=0.2e-6, gain_dip=0.0,
+                   gain_tau=1e-6, ripple=0.6e-3, bursts=((26e-6, 28e-6),), stop=42e-6, drift=0.0,
+                   glitch=None, names=("vpad", "vload", "burst"), peak=None):
+    """Write overload_CASE_LEVEL.dat with a known recovery of the load level and pilot gain.
 
     After the burst the load level settles as level_step exp(-t / level_tau)
     and the pilot's gain as 1 - gain_dip exp(-t / gain_tau). A 38 MHz
     ripple of amplitude ripple runs through the whole record, drift adds a
     ramp of that many volts a second after the burst, and glitch is the
-    time and height of a 20 ns pulse on the load.
+    time and height of a 20 ns pulse on the load. The burst's peak on the
+    pad is peak, by default 0.15 V for the low level and 0.5 V for the high.
     """
+    peak = BURST_PEAKS[level] if peak is None else peak
     corners = [t + d for pair in bursts for t in pair for d in (0, 1e-9) if t + d < stop]
-    time = np.union1d(ragged_grid(min(stop, 45e-6), 0.5e-9, 2e-9, seed=len(case), start=20e-6,
+    time = np.union1d(ragged_grid(min(stop, 37e-6), 0.5e-9, 2e-9, seed=len(case), start=18e-6,
                                   corners=corners),
-                      ragged_grid(stop, 0.05e-9, 0.2e-9, seed=len(case) + 1, start=45e-6))
+                      ragged_grid(stop, 0.05e-9, 0.2e-9, seed=len(case) + 1, start=37e-6))
     burst_on = np.zeros_like(time)
     for on, off in bursts:
         burst_on += np.clip((time - on) / 1e-9, 0, 1) - np.clip((time - off) / 1e-9, 0, 1)
     pilot = 10e-3 * np.cos(2 * np.pi * 2e6 * time + 0.3)
-    vpad = 0.84 + pilot + 0.5 * np.sin(OMEGA * time) * burst_on
+    vpad = 0.84 + pilot + peak * np.sin(OMEGA * time) * burst_on
 
     after = np.maximum(time - OVERLOAD_FALL, 0)
     recovering = time > OVERLOAD_FALL
-    level = np.where(recovering, level_step * np.exp(-after / level_tau) + drift * after, 0)
+    level_shift = np.where(recovering, level_step * np.exp(-after / level_tau) + drift * after, 0)
     gain = 1 - np.where(recovering, gain_dip * np.exp(-after / gain_tau), 0)
     delayed = 10e-3 * np.cos(2 * np.pi * 2e6 * (time - 3e-9) + 0.3)
     clipped = 0.3 * np.clip(3 * np.sin(OMEGA * time), -1, 1) * burst_on
-    vload = (IDLE_LEVEL + PILOT_GAIN * delayed * gain + level + clipped
+    vload = (IDLE_LEVEL + PILOT_GAIN * delayed * gain + level_shift + clipped
              + ripple * np.sin(2 * np.pi * 38e6 * time))
     if glitch:
         vload += glitch[1] * np.exp(-(((time - glitch[0]) / 20e-9) ** 2))
     columns = {"vpad": vpad, "vload": vload, "burst": burst_on}
-    write_wrdata(folder / f"overload_{case}.dat", ["time", *names],
+    write_wrdata(folder / f"overload_{case}_{level}.dat", ["time", *names],
                  [time, *map(columns.get, names)])
+
+
+def write_overload_case(folder, case, **options):
+    """Write both levels of one case, the high one with options and the low one with its defaults."""
+    write_overload(folder, case, "low")
+    write_overload(folder, case, "high", **options)
 
 
 def level_recovery(step, tau):
@@ -1043,67 +1125,79 @@ GAIN_CASE = {"gain_dip": 0.5, "gain_tau": 1e-6, "ripple": 0.4e-3}
 
 
 @pytest.mark.parametrize("order", [("r50", "r200"), ("r200", "r50")])
-def test_overload_bench(tmp_path, monkeypatch, capsys, order):
+@pytest.mark.parametrize("levels", [("low", "high"), ("high", "low")])
+def test_overload_bench(tmp_path, monkeypatch, capsys, order, levels):
     level_case, gain_case = order
-    write_overload(tmp_path, level_case, **LEVEL_CASE)
-    write_overload(tmp_path, gain_case, **GAIN_CASE)
+    slow, fast = levels
+    write_overload(tmp_path, level_case, slow, **LEVEL_CASE)
+    write_overload(tmp_path, level_case, fast)
+    write_overload(tmp_path, gain_case, slow, **GAIN_CASE)
+    write_overload(tmp_path, gain_case, fast)
     code, figures, out, _ = run("overload", tmp_path, monkeypatch, capsys)
     assert code == 0
 
     # The level entry is exact on the 50 ns grid, 3.7 us plus the window
     by_level = level_recovery(0.2, 1e-6) * 1e6
     print(f"recovery by the level {by_level:.3f} us, figure "
-          f"{figures[f'overload_recovery_{level_case}_us']:.3f}")
+          f"{figures[f'overload_recovery_{level_case}_{slow}_us']:.3f}")
     assert by_level == pytest.approx(4.7)
-    assert figures[f"overload_recovery_{level_case}_us"] == pytest.approx(by_level, abs=1e-3)
+    assert figures[f"overload_recovery_{level_case}_{slow}_us"] == pytest.approx(by_level, abs=1e-3)
+    assert figures[f"overload_recovery_{level_case}_{fast}_us"] < by_level - 1
 
     # The pilot's fading amplitude leaks into its bin at twice the pilot
     # frequency, which can move the gain entry by up to 1 / (4 pi 2 MHz) =
     # 40 ns, so one stride is allowed.
     by_gain = gain_recovery(0.5, 1e-6) * 1e6
     print(f"recovery by the gain {by_gain:.3f} us, figure "
-          f"{figures[f'overload_recovery_{gain_case}_us']:.3f}")
-    assert figures[f"overload_recovery_{gain_case}_us"] == pytest.approx(by_gain, abs=0.051)
+          f"{figures[f'overload_recovery_{gain_case}_{slow}_us']:.3f}")
+    assert figures[f"overload_recovery_{gain_case}_{slow}_us"] == pytest.approx(by_gain, abs=0.051)
     assert by_gain < by_level - 0.2
 
     assert figures["overload_recovery_us"] == pytest.approx(by_level, abs=1e-3)
-    assert figures[f"overload_quiet_{level_case}_mvpp"] == pytest.approx(1.2, rel=2e-3)
-    assert figures[f"overload_quiet_{gain_case}_mvpp"] == pytest.approx(0.8, rel=2e-3)
-    assert figures["overload_quiet_mvpp"] == pytest.approx(1.2, rel=2e-3)
+    assert figures[f"overload_quiet_{level_case}_{slow}_mvpp"] == pytest.approx(1.2, abs=0.015)
+    assert figures[f"overload_quiet_{gain_case}_{slow}_mvpp"] == pytest.approx(0.8, abs=0.01)
+    assert figures["overload_quiet_mvpp"] == pytest.approx(1.2, abs=0.015)
+    assert figures[f"overload_pad_{level_case}_high_vpp"] == pytest.approx(1.02, abs=0.01)
+    assert figures[f"overload_pad_{level_case}_low_vpp"] == pytest.approx(0.32, abs=0.01)
     assert "pilot gain 20.00 dB" in out
 
 
 @pytest.mark.parametrize("options, message", [
     ({"drift": 2e3}, "has not recovered"),
-    ({"level_step": 0.2, "level_tau": 4e-6}, "before the load recovers"),
+    ({"level_step": 0.2, "level_tau": 2.5e-6}, "before the load recovers"),
     ({"bursts": ()}, "0 edges, not exactly one burst"),
-    ({"bursts": ((30e-6, 32e-6), (34e-6, 35e-6))}, "4 edges, not exactly one burst"),
-    ({"stop": 49e-6}, "ends at 49 us, before its planned end at 50 us"),
+    ({"bursts": ((26e-6, 28e-6), (30e-6, 31e-6))}, "4 edges, not exactly one burst"),
+    ({"stop": 41e-6}, "ends at 41 us, before its planned end at 42 us"),
     ({"names": ("vload", "vpad", "burst")}, "has the columns 'vload vpad burst'"),
+    ({"peak": 0.43}, "the pad swings 0.879 Vpp during the burst, 0.9 to 1.1 Vpp needed"),
+    ({"peak": 0.57}, "the pad swings 1.159 Vpp during the burst, 0.9 to 1.1 Vpp needed"),
 ])
 def test_overload_bench_refuses_bad_records(tmp_path, monkeypatch, capsys, options, message):
-    write_overload(tmp_path, "r50", **LEVEL_CASE)
-    write_overload(tmp_path, "r200", **options)
+    write_overload_case(tmp_path, "r50", **LEVEL_CASE)
+    write_overload_case(tmp_path, "r200", **options)
     code, figures, _, err = run("overload", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
-    assert "overload_r200.dat" in err and message in err
+    assert "overload_r200_high.dat" in err and message in err
 
 
-@pytest.mark.parametrize("at, expected", [(46.2e-6, 3.0), (45.8e-6, 0.0)])
+@pytest.mark.parametrize("at, expected", [(38.2e-6, 3.0), (37.8e-6, 0.0)])
 def test_overload_quiet_window_is_the_last_4_us(tmp_path, monkeypatch, capsys, at, expected):
-    write_overload(tmp_path, "r50", **LEVEL_CASE)
-    write_overload(tmp_path, "r200", ripple=0.0, glitch=(at, 3e-3))
+    write_overload_case(tmp_path, "r50", **LEVEL_CASE)
+    write_overload_case(tmp_path, "r200", ripple=0.0, glitch=(at, 3e-3))
     code, figures, _, _ = run("overload", tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert figures["overload_quiet_r200_mvpp"] == pytest.approx(expected, abs=0.05)
+    assert figures["overload_quiet_r200_high_mvpp"] == pytest.approx(expected, abs=0.05)
     assert figures["overload_quiet_mvpp"] == pytest.approx(max(expected, 1.2), abs=0.05)
 
 
-def test_overload_bench_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
-    write_overload(tmp_path, "r50", **LEVEL_CASE)
+@pytest.mark.parametrize("missing", ["r200_low", "r200_high", "r50_high"])
+def test_overload_bench_fails_on_a_missing_file(tmp_path, monkeypatch, capsys, missing):
+    write_overload_case(tmp_path, "r50", **LEVEL_CASE)
+    write_overload_case(tmp_path, "r200")
+    (tmp_path / f"overload_{missing}.dat").unlink()
     code, figures, _, err = run("overload", tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
-    assert "overload_r200.dat is missing" in err
+    assert f"overload_{missing}.dat is missing" in err
 
 
 # Gain
