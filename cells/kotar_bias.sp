@@ -3,7 +3,7 @@
 
 * reference diode, stays on in power-down to hold the servo preset
 xrr vdd sr vss rppd w=1u l=23u
-xmr iref iref sr vdd sg13_lv_pmos w=9.2u l=1u
+xmr iref iref sr vdd sg13_lv_pmos w=4.6u l=0.5u
 
 * filtered load gate line, 140 kHz
 * The line stays biased in power-down, where the clamp on c2 leaves the
@@ -16,10 +16,10 @@ xcfl2 vdd vpl cap_cmim w=80u l=80u
 * The copies stay biased and their cascodes open instead, so that no LV
 * drain falls 1.8 V below its source.
 xra vdd sa vss rppd w=1u l=23u
-xma da vpl sa vdd sg13_lv_pmos w=9.2u l=1u
+xma da vpl sa vdd sg13_lv_pmos w=4.6u l=0.5u
 xmca vn2 pdh da vdd sg13_hv_pmos w=4u l=0.45u
 xrb vdd sb vss rppd w=1u l=23u
-xmb db vpl sb vdd sg13_lv_pmos w=9.2u l=1u
+xmb db vpl sb vdd sg13_lv_pmos w=4.6u l=0.5u
 xmcb vg2 pdh db vdd sg13_hv_pmos w=4u l=0.45u
 
 * NMOS reference, 1/7 of the stage 2 sink
@@ -71,7 +71,7 @@ xmgcb vgc pdbh gcr vdd sg13_hv_pmos w=4u l=0.45u
 * cut in power-down, where the switch alone holds B. The capacitor on its
 * gate takes the kick of its drain at a release.
 xrt vdd st vss rppd w=1u l=116u
-xmt dt iref st vdd sg13_lv_pmos w=1.84u l=1u
+xmt dt iref st vdd sg13_lv_pmos w=0.92u l=0.5u
 xmct gt vss dt vdd sg13_hv_pmos w=4u l=0.45u
 xmgt gt gt bt vss sg13_hv_nmos w=4u l=0.45u
 xcgt gt vss cap_cmim w=36u l=36u
@@ -114,7 +114,7 @@ xci4 vdd vpf cap_cmim w=80u l=80u
 * servo preset, fold source replica at 1/200
 * The long NMOS diode lifts the LV copy's drain, to keep its drain-source
 * voltage under 1.1 V at the fast corner.
-xmpc dp iref sp vdd sg13_lv_pmos w=2.3u l=1u
+xmpc dp iref sp vdd sg13_lv_pmos w=1.15u l=0.5u
 xrpc vdd sp vss rppd w=1u l=92u
 xmpn dp dp vss vss sg13_hv_nmos w=2u l=4u
 xmps vpr dp vss vss sg13_hv_nmos w=2u l=4u

@@ -2,9 +2,8 @@
 .subckt kotar_gain c2 b vpl vn2 pdh pdbh vdd vss
 
 * stage 1 load, 2.9 mA, 57.5 times the reference
-* It and every IREF mirror run 1 um long against flicker noise at 2 MHz.
 xrl vdd sl vss rppd w=10u l=3.74u
-xml c2 vpl sl vdd sg13_lv_pmos w=529u l=1u ng=46
+xml c2 vpl sl vdd sg13_lv_pmos w=264.5u l=0.5u ng=23
 
 * stage 2, 0.35 mA
 xrs2 vdd s2 vss rppd w=2u l=3.0u

@@ -64,9 +64,8 @@ xcvb gb vss cap_cmim w=55u l=55u
 xmgbb gb pdbh vgc vdd sg13_hv_pmos w=4u l=0.45u
 
 * fold source, 2.5 mA set by the servo, 0.2 V of degeneration
-* The 1 um channel quarters its flicker noise, which led its share at 2 MHz.
 xrf vdd sf vss rppd w=10u l=2.8u
-xmf f vpf sf vdd sg13_lv_pmos w=920u l=1u ng=80
+xmf f vpf sf vdd sg13_lv_pmos w=460u l=0.5u ng=40
 
 * fold device into D, saturated down to 0.2 V at 2.3 mA
 xm4 d vgm4 f vdd sg13_hv_pmos w=1040u l=0.45u ng=104

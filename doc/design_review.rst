@@ -278,7 +278,10 @@ below 1 MHz, power-down edges, the drawn wiring and the measurement code.
      - degrades 2 to 3 MHz probes
      - A servo trimming a fifth of the fold was tried three ways. At a fixed
        bias-loop crossover the noise at D is set by the servo pair's own
-       input noise, whatever fraction it trims, so none was kept.
+       input noise, whatever fraction it trims, so none was kept. Channels
+       of 1 um on the fold source, the stage 1 load and the mirrors met the
+       2 MHz row at tt and slow_cold but slowed startup_pd at slow_cold to
+       12.5 us, so they were not kept either.
      - noise bench at 1, 2, 5, 10, 20 and 40 MHz, rows nf_r50_2mhz (open)
        and nf_r200_2mhz; note on the noise figure below 2 MHz
    * - 32

@@ -1,11 +1,12 @@
 # Longer channels against flicker at 2 MHz
 
-The fold source, the stage 1 load and the IREF mirrors run 1 um long at the
-W/L they had at 0.5 um, so each keeps its current and its gate-source
-voltage. At 0.5 um, flicker was more than half of the noise of the fold
-source and the stage 1 load at 2 MHz. With four times the gate area it is
-about a quarter as large. The noise bench gave these 50 ohm figures
-(extracted core with the other blocks' schematics):
+Running the fold source, the stage 1 load and the IREF mirrors 1 um long at
+the W/L they had at 0.5 um keeps each current and gate-source voltage and
+cuts their flicker noise to about a quarter. It was tried and not kept,
+because it broke the startup_pd row at slow_cold (12.48 us against 10 us,
+startup bench, 8.85 us at 0.5 um), and the amplifier keeps its 0.5 um
+channels. The noise bench gave these 50 ohm figures (extracted core with the
+other blocks' schematics):
 
 | channel length | 2 MHz, tt | 2 MHz, slow_cold | 2 MHz, fast_hot | 5 MHz, tt | 5 MHz, fast_hot |
 |---|---|---|---|---|---|
@@ -13,8 +14,8 @@ about a quarter as large. The noise bench gave these 50 ohm figures
 | 1 um | 4.46 dB | 4.02 dB | 5.02 dB | 3.71 dB | 4.15 dB |
 
 The fold source's gate puts four times its former capacitance on the servo's
-integrator node, so the servo is slower and startup_pd at tt rises from 8.19
-to 9.27 us (startup bench). The rows of the thd, vce, loop and power benches
+integrator node, so the servo is slower and startup_pd rises from 8.19 to 9.27 us at tt and
+from 8.85 to 12.48 us at slow_cold (startup bench). The rows of the thd, vce, loop and power benches
 still hold at the corners run (thd at slow_cold and fast_hot, vce at
 slow_cold, the others at tt), apart from those already open. Overload
 recovery at tt (overload bench) is slower, 6.3 us against 5.35 us at 0.5 um.
