@@ -12,7 +12,7 @@ setup:
 main: setup layout
 	signoff sim $(CONFIG) main --corner tt
 
-unit:
+unit: layout
 	$(PYTHON) -m pytest -v tests
 
 # input core drawn from the kit's PCells (build/gds, never committed)
@@ -28,7 +28,7 @@ signoff: layout
 	cat signoff/pending; \
 	exit $$status
 
-test: setup unit layout signoff
+test: setup layout unit signoff
 
 tables:
 	$(PYTHON) tools/device_table.py --out doc/tables/npn13g2_ft_rb.csv
