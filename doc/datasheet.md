@@ -32,7 +32,7 @@ KOTAR has no clocked logic. RANGE and PD are static levels, which thick-oxide in
 | DVDD | 1.08 to 1.32 V | level of RANGE and PD |
 | IN | about 0.84 V DC | input pad, AC coupled by the source |
 | OUT | about VDD - 0.33 V DC | current output into the load, which returns to VDD |
-| IREF | about 1.4 V | 50 uA reference current drawn out of the pin |
+| IREF | 1.16 to 1.68 V | 50 uA reference current drawn out of the pin |
 | RANGE | DVDD logic | 0: 50 ohm match, 1: 200 ohm match |
 | PD | DVDD logic | 1: power-down |
 
@@ -43,7 +43,9 @@ KOTAR has no clocked logic. RANGE and PD are static levels, which thick-oxide in
 | VDD | 2.375 | 2.5 | 2.625 | V |
 | DVDD | 1.08 | 1.2 | 1.32 | V |
 | temperature | -20 | 27 | 85 | C |
-| IREF, drawn out of the pin | | 50 | | uA |
+| IREF, drawn out of the pin | 45 | 50 | 55 | uA |
+| IREF pin voltage, at which the reference source must work | 1.16 | 1.41 | 1.68 | V |
+| VDD rise time from zero, PD low or high | 10 | | 100 | us |
 | source resistance, 50 ohm range | | 50 | | ohm |
 | source resistance, 200 ohm range | | 200 | | ohm |
 | load, from OUT to VDD | | 1 kohm in parallel with 2 pF | | |
@@ -130,21 +132,23 @@ The drawn core (`make plots`), 134 by 211 um. The README's Layout section lists 
 
 **Input.** The source must be AC coupled to IN, because IN sits at about 0.84 V, one Vbe above E. The benches use 10 nF behind the reference resistor and the transducer's own C0. The input is terminated above the band by 51 ohm and 5.4 pF to VSS, so the current loop stays bounded when IN is open.
 
-**Reference.** Draw 50 uA out of IREF, which sits at about 1.4 V, with a current source. Every bias current of KOTAR scales with it, and the servo holds the output units' current to it.
+**Reference.** Draw 50 uA out of IREF with a current source. Every bias current of KOTAR scales with it, and the servo holds the output units' current to it. The pin sits at 1.22 V at slow_cold, 1.41 V at tt and 1.63 V at fast_hot, and moves by about 55 mV for each 5 uA, so the source must hold its current anywhere from 1.16 to 1.68 V. Over 45 to 55 uA the gain at 5 MHz moves by less than 0.005 dB and the supply current by about 8.5% (`make iref`, schematic blocks with the extracted core, 50 ohm range, at the three corners). No other row was run away from 50 uA.
 
 **RANGE.** RANGE low selects the 50 ohm match, RANGE high the 200 ohm match. It is a static DVDD level. The MR gate follows RANGE within 2.1 ns, and the output amplitude settles within 1% of its final value within 86 ns of a change, also during a tone. Change RANGE between echoes, not during one you want to keep.
 
-**Power-down.** PD high stops every current except the reference, the servo's preset and a 10 uA trickle in the output units, about 250 uA from VDD in all. After PD falls, the output is within 5 mV and the supply current within 1% of their final values within 8.7 us at the slowest corner. Release PD at least 10 us before the first echo you want to keep.
+**Supply ramp.** The startup bench brings VDD up from zero in 1, 10 and 100 us. The amplifier settles after each, within 20 us even for the 1 us ramp. Every device stays inside its rating on the 10 us ramp (vce bench), and on longer ramps it follows the supply. A 1 us ramp is not yet within the ratings: the Q3B and Q5 cascodes see up to 2.3 V for about 2 us, because their gate line comes up after OUT (`signoff/pending`). Use a regulator that rises in 10 us or more.
 
-**Overload.** A transmit pulse that reaches IN through the transducer drives the output into clipping. The load is back within 1% of its idle level 5.35 us after a 2 us burst of more than five times full scale at typical and 6.4 us at fast_hot, which misses the project's own 5 us row, listed as open in `signoff/pending`. No oscillation remains after the burst (18 uVpp at most on the load).
+**Power-down.** PD high stops every current except the reference, the servo's preset and a 10 uA trickle in the output units, about 250 uA from VDD in all. After PD falls, the output is within 5 mV and the supply current within 1% of their final values within 8.85 us at the slowest corner. Release PD at least 10 us before the first echo you want to keep. The load voltage leaves its 0 to 0.7 V range for about 50 ns at the PD entry (up to 0.83 V), which misses the project's 0.7 V row.
+
+**Overload.** A transmit pulse that reaches IN drives the output into clipping. The overload bench plays a 2 us burst of 0.3 Vpp and one of 1 Vpp at the pad, the clamp level of a diode T/R switch, through each transducer. The load is back within 1% of its idle level and the gain within 0.1 dB after 5.75 to 6.3 us (6.3 us at fast_hot), which misses the project's 5 us row, listed as open in `signoff/pending`. No oscillation remains after the burst. The device ratings are checked without a burst only. At 1 Vpp the output units reach a Vce of 1.63 V and the stage 1 load 2.03 V (tt), above their ratings, so 1 Vpp at the pad is not yet a safe level (`signoff/pending`).
 
 **Output level.** OUT idles 0.33 V below VDD, and the load voltage cannot change sign, so the load swings at most about 0.7 Vpp. Distortion rises quickly above 500 mVpp, as the THD curve shows, so keep the echo at the pad below 50 mVpp for the rated THD.
 
 ## What is not checked
 
-- The wiring resistance inside the core. The extraction carries capacitance only. The hand calculation of the metal and vias in series with Rf (0.62% of Rf) is the only figure for it.
+- The wiring resistance inside the core. The extraction carries capacitance only. The bounds computed from the drawn shapes (Rf's wiring 0.67% of Rf, at most 0.37 ohm from X to any base of Q1, both divider ratios within 0.2%) are the only figures for it.
 - The other four blocks as drawn. They are simulated from their schematics with estimated loads for the runs between blocks, and have no layout, DRC or LVS.
 - Antenna rules and metal density, which the sign-off leaves to the chip.
-- Voltages across devices beyond the project's own rows (Vce of every npn13G2, the LV devices' terminal voltages).
+- Voltages across devices beyond the project's own rows (Vce of every npn13G2, the LV devices' terminal voltages), and any device voltage during an overload burst or a supply ramp faster than 10 us.
 - Noise of the bias and the reference source, ESD at the pads, and the time-gain-control stage that a later phase adds.
 - Corners other than the three, except for the crossings in `doc/crossings.rst`, which were run once outside CI on the schematic core.
