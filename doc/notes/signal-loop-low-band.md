@@ -49,3 +49,33 @@ depend on where the phase starts. The low band's margin of a case is the
 least distance of the phase from -180 degrees, modulo 360, at any point
 below its top crossover where |T| is above 1. A phase that passes through
 -180 degrees gives 0.
+
+## Sensing E beside the units
+
+A fourth way was tried and not kept. An npn at Q1's current density with its
+base on X and an emitter resistor to VSS adds E over that resistor to the
+servo's sense current, with its collector on the sense node under a Q3B-style
+cascode. With B held, a higher X then raises the sense current, so the
+servo's own loop through D, X and E turns negative. The reference resistor
+was lengthened to match the added current. Loop bench at tt, extracted core
+with the other blocks' schematics:
+
+| sense device | T at 100 Hz | least distance from -180 degrees |
+|---|---|---|
+| none (as built) | -78 000 | 0.26 deg (50 ohm), 0.06 deg (200 ohm) |
+| Nx=5 over 207 ohm, 0.31 mA | +27 500 at 0.3 deg | 0.35 deg (50 ohm), 0.55 deg (200 ohm) |
+| Nx=2 over 420 ohm, 0.15 mA | +86 000 at 1.1 deg | 0.21 deg (50 ohm), 0.33 deg (200 ohm) |
+
+The sign at DC is right with the sense device, but the phase of T then rises
+through +180 degrees between 10 kHz and 300 kHz while |T| falls from about
+90 to 70 dB. The servo's loop with B held is now negative but about 25 times
+stronger than in normal operation, where the signal loop divides the fold
+current by about four, and it has too little margin of its own, so T carries
+a complex pair in the right half-plane. The crossover margins and the bias
+loop were unchanged (67.5 and 75.8 degrees, pm_bias 89 degrees).
+
+With the servo frozen in the same run, the IN-open case of the 50 ohm range
+still comes within 18.4 degrees of -180 at 10 MHz and the 200 ohm transducer
+within 25.1 degrees at 1 MHz, so the row also needs the signal loop's phase
+lifted between 1 and 10 MHz, where the X node's pole (R2 with about 22 pF in
+the 50 ohm range) sets it.
