@@ -3,7 +3,7 @@
 xcore in e d c2 vg2 mrg vss kotar_core
 xgain c2 bs vpl vn2 pdh pdbh vdd vss kotar_gain
 xout bl e d out sense vgc vpfl vgm4 pdbh vdd vss kotar_output
-xbias iref sense bs vpl vn2 vg2 vgc vgm4 vpfs pdh pdbh vss vdd vss kotar_bias
+xbias iref sense bs c2 vpl vn2 vg2 vgc vgm4 vpfs pdh pdbh vss vdd vss kotar_bias
 xctrl range pd mrg pdh pdbh dvdd vdd vss kotar_ctrl
 
 * estimated loads of the runs between blocks

@@ -1,5 +1,5 @@
 * kotar bias and servo
-.subckt kotar_bias iref sense b vpl vn2 vg2 vgc vgm4 vpf pdh pdbh hold vdd vss
+.subckt kotar_bias iref sense b c2 vpl vn2 vg2 vgc vgm4 vpf pdh pdbh hold vdd vss
 
 * reference diode, stays on in power-down to hold the servo preset
 xrr vdd sr vss rppd w=1u l=23u
@@ -7,10 +7,15 @@ xmr iref iref sr vdd sg13_lv_pmos w=4.6u l=0.5u
 
 * filtered load gate line, 140 kHz
 * The line stays biased in power-down, where the clamp on c2 leaves the
-* stage 1 load without current. A release then dumps no charge into IREF.
+* stage 1 load without current. The load draws charge from the line as it
+* turns on at the loop's start, so the filter is bypassed to the IREF diode
+* until about 0.5 us later. Through the filter alone the line stayed about
+* 12 mV low for 2 us.
 xrfl iref vpl vss rhigh w=1u l=44u
 xcfl vdd vpl cap_cmim w=80u l=80u
 xcfl2 vdd vpl cap_cmim w=80u l=80u
+xmfln vpl plgb iref vss sg13_hv_nmos w=20u l=0.45u ng=2
+xmflp vpl plgd iref vdd sg13_hv_pmos w=40u l=0.45u ng=4
 
 * 50 uA copies, each under an HV cascode that opens in power-down
 * The copies stay biased and their cascodes open instead, so that no LV
@@ -50,15 +55,35 @@ xmcd gr gr vdd vdd sg13_lv_pmos w=64u l=4u ng=8
 xmc gcr gr vdd vdd sg13_lv_pmos w=256u l=4u ng=32
 
 * power-down level, 0.28 V lower
-* The switch gate is charged from PD at once and discharged by 2.5 uA, about
-* 0.13 V/us. It also follows VDD up on a ramp. The cascode gates therefore
-* reach their working level 5 to 9 us after a ramp or a release, once the
-* output units carry their current.
+* The switch gate is pulled to VDD in power-down and follows VDD up on a
+* ramp. It is discharged once the loop has started, so the cascode gates
+* reach their working level only when the output units carry their current.
+* The 2.5 uA bleed is a fallback for a start that the detector misses.
 xmre qre2 gre vss vss sg13_hv_nmos w=10u l=0.45u
-xmgre pdh pdh gre vss sg13_hv_nmos w=10u l=0.45u
+xmgru gre pdbh vdd vdd sg13_hv_pmos w=2u l=0.45u
 xmgs gre dp vss vss sg13_hv_nmos w=1u l=10u
 xcgre1 vdd gre cap_cmim w=80u l=80u
 xcgre2 vdd gre cap_cmim w=80u l=80u
+
+* loop start detector, run high once c2 leaves VDD
+xmrun run c2 vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmruns run vn2 vss vss sg13_hv_nmos w=0.57u l=2u
+xmrunc run pdh vss vss sg13_hv_nmos w=1u l=0.45u
+xmgrd gre run grd vss sg13_hv_nmos w=8u l=0.45u
+xmgrs grd vn2 vss vss sg13_hv_nmos w=45.6u l=2u ng=8
+
+* ready, low in power-down and until the loop has started
+xmyp ready gre vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmyn ready gre vss vss sg13_hv_nmos w=1u l=0.45u
+
+* bypass release, about 0.5 us after ready
+xmplp plg gre vdd vdd sg13_hv_pmos w=0.5u l=20u
+xmpln plg gre vss vss sg13_hv_nmos w=1u l=0.45u
+xcpl plg vss cap_cmim w=20u l=20u
+xmpbp plgb plg vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmpbn plgb plg vss vss sg13_hv_nmos w=1u l=0.45u
+xmpdp plgd plgb vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmpdn plgd plgb vss vss sg13_hv_nmos w=1u l=0.45u
 
 * cascode gate filter, 0.12 us, bypassed in power-down
 xrgc gcr vgc vss rhigh w=1u l=37u
@@ -77,9 +102,17 @@ xmgt gt gt bt vss sg13_hv_nmos w=4u l=0.45u
 xcgt gt vss cap_cmim w=36u l=36u
 xqt bt bt rt vss npn13G2 Nx=1 selft=0
 xrtt rt vss vss rppd w=1u l=6.15u
-xmbt b pdh bt vss sg13_hv_nmos w=2u l=0.45u
 xmft dft gt b vss sg13_hv_nmos w=100u l=0.45u ng=10
 xmfs dft pdh vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
+
+* B to the trickle level on entry
+* c2 steps to VDD within a few ns of PD and, once M5 is off, drives B up
+* through the Miller capacitor, which kicked the load to 0.81 V. The PMOS
+* pulls B onto the 10 pF trickle node first. At slow_cold the NMOS alone
+* has about 0.15 V of overdrive once that node has risen.
+xmbt b pdh bt vss sg13_hv_nmos w=4u l=0.45u
+xmbtp b pdbh bt vdd sg13_hv_pmos w=20u l=0.45u ng=2
+xcbt bt vss cap_cmim w=80u l=80u
 
 * M4 gate, F held 0.6 V below VDD, filtered at 170 kHz
 xrm4 vdd sm4 vss rppd w=1u l=46u
@@ -88,10 +121,17 @@ xmm4s gm4 vn2 vss vss sg13_hv_nmos w=5.7u l=2u
 xrgm4 gm4 vgm4 vss rhigh w=1u l=74u
 xcgm4 vdd vgm4 cap_cmim w=80u l=80u
 
+* M4 gate filter bypassed until after the loop's start, so D rises at once
+xmgm4b vgm4 plgb gm4 vss sg13_hv_nmos w=4u l=0.45u
+
 * servo: 100 ohm sense against 2.4 kohm with 50 uA, integrated on vpf
 xrsn vdd sense vss rppd w=10u l=3.6u
 xrref vdd ref vss rppd w=1u l=9u
-xmrefs ref vn2 vss vss sg13_hv_nmos w=5.7u l=2u
+* The reference is cut until the loop has started, so that the servo sees
+* no error while the units sit at their trickle. The switch sits at the
+* drain, because at the source it moved the setpoint by 10%.
+xmrefe ref gre refd vdd sg13_hv_pmos w=4u l=0.45u
+xmrefs refd vn2 vss vss sg13_hv_nmos w=5.7u l=2u
 xmsa gs gs sa1 vdd sg13_lv_pmos w=2u l=1u
 xmsad sa1 vss sense vdd sg13_hv_pmos w=20u l=0.45u ng=2
 xmsas gs vn2 sa2 vss sg13_hv_nmos w=0.5u l=2u
@@ -120,7 +160,8 @@ xmpn dp dp vss vss sg13_hv_nmos w=2u l=4u
 xmps vpr dp vss vss sg13_hv_nmos w=2u l=4u
 xrpr vdd spr vss rppd w=1u l=62u
 xmpr vpr vpr spr vdd sg13_lv_pmos w=2.3u l=0.5u
-xmph vpf pdh vpr vss sg13_hv_nmos w=4u l=0.45u
+* The preset holds until the loop has started, not only in power-down.
+xmph vpf ready vpr vdd sg13_hv_pmos w=4u l=0.45u
 
 * power-down clamps
 xpd3 vn2 pdh vss vss sg13_hv_nmos w=2u l=0.45u
