@@ -59,8 +59,10 @@ xmc gcr gr vdd vdd sg13_lv_pmos w=256u l=4u ng=32
 * ramp. It is discharged once the loop has started, so the cascode gates
 * reach their working level only when the output units carry their current.
 * The 2.5 uA bleed is a fallback for a start that the detector misses.
+* The pull-up is wide so that the gates drop with the units at PD entry. A
+* 2 um pull-up left Q3B at 1.55 V Vce at slow_cold.
 xmre qre2 gre vss vss sg13_hv_nmos w=10u l=0.45u
-xmgru gre pdbh vdd vdd sg13_hv_pmos w=2u l=0.45u
+xmgru gre pdbh vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
 xmgs gre dp vss vss sg13_hv_nmos w=1u l=10u
 xcgre1 vdd gre cap_cmim w=80u l=80u
 xcgre2 vdd gre cap_cmim w=80u l=80u
@@ -120,9 +122,6 @@ xmm4 gm4 gm4 sm4 vdd sg13_hv_pmos w=40u l=0.45u ng=4
 xmm4s gm4 vn2 vss vss sg13_hv_nmos w=5.7u l=2u
 xrgm4 gm4 vgm4 vss rhigh w=1u l=74u
 xcgm4 vdd vgm4 cap_cmim w=80u l=80u
-
-* M4 gate filter bypassed until after the loop's start, so D rises at once
-xmgm4b vgm4 plgb gm4 vss sg13_hv_nmos w=4u l=0.45u
 
 * servo: 100 ohm sense against 2.4 kohm with 50 uA, integrated on vpf
 xrsn vdd sense vss rppd w=10u l=3.6u

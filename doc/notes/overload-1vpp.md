@@ -43,10 +43,61 @@ loop was still starting, so the servo froze before the fold reached its
 current (8.83 us with hold tied low). The branch was therefore not merged,
 and the servo's hold input is tied low.
 
+## Second branch, not kept
+
+A second branch built the parts that the first one lacked and had the vce
+bench play the 1 Vpp burst through each transducer and ramp VDD in 1 us,
+10 us and 100 us. Its parts:
+
+| block | part | what it does |
+|---|---|---|
+| kotar_gain | HV PMOS cascode under the stage 1 load, gate one diode and 0.65 V below VDD | takes c2's swing, so the LV load keeps 0.35 V and no clamp carries Q1's current |
+| kotar_gain | saturation flag (ob), stretched about 0.5 us | marks Q1 saturating, a quarter cycle before the units fall |
+| kotar_output | one HV NMOS follower from B into each unit's collector, switched at its gate | a current floor of about 40 uA a unit while B sits at its floor |
+| kotar_output | 70% of each cascode gate line's capacitance to VDD, an HV PMOS pull-up on F during a fast ramp | the lines and F follow a 1 us ramp without a DC path |
+| kotar_bias | overload level on the replica, vgc filter bypassed while the units sit at their floor | the cascode gates drop with the units |
+
+Vce bench on that branch, extracted core with the other blocks'
+schematics:
+
+| corner | Vce | LV device |
+|---|---|---|
+| tt | 1.456 V, Q3B1 at the PD entry | 1.295 V, a Q3A cascode on the 1 us ramp |
+| slow_cold | 1.474 V | 1.230 V |
+| slow_cold, VDD 2.625 V | 1.514 V, Q3B1 at the PD entry | |
+| fast_hot | 1.449 V | 1.307 V, a Q3B cascode in the 50 ohm burst |
+
+Every burst put 1.0 Vpp on the pad, and within the bursts Vce stayed at or
+below 1.475 V. The branch was not merged, because it broke three locked rows
+that the landed design meets. The signoff sim of its noise, thd, loop,
+startup, overload and vce benches at the three corners, with the power-down
+release below merged into it, gave:
+
+| row | branch | landed design |
+|---|---|---|
+| nf_r50, fast_hot | 5.53 dB | 4.27 dB |
+| nf_r200, fast_hot | 2.31 dB | 1.69 dB |
+| pm_signal_r50, slow_cold | 39.2 deg | 50.8 deg |
+| vce, fast_hot | no value, the transient stopped on "timestep too small" in Q1 at 34.7 us | 1.44 V |
+
+At 5 MHz and fast_hot the new cascode's gate line is the largest bias source
+of output noise: its sink 11.1%, the NMOS reference that mirrors into that
+sink 10.2% and its 50 kohm source resistor 3.2%, because the line has only a
+20 um cmim against VDD and the LV load sits near the edge of saturation under
+it. The phase margin lost at slow_cold follows from the nine followers'
+capacitance on B.
+
+A servo hold built on that branch recovered from both bursts in 1.45 to
+2.5 us over the corners (see "Overload recovery"). Merged with the branch
+above, the nodeset transient stopped on "timestep too small" in Q1 at the
+range change, and passed only when the change was moved by 1 us, so that
+merge was not run further.
+
 ## What is left
 
-A detector that also sees the positive half (the c2 clamp conducting or Q1
-saturating) and stays off until the loop has started, a clamp on c2 that
-does not have to carry Q1's current (an HV load device, or a clamp on Q1's
-collector ahead of the cascode), and a clamp on vpf during the ramp. The
-vce bench then plays the burst and ramps in 1, 10 and 100 us.
+The load's HV cascode needs a gate line filtered as heavily as vpl (two
+80 um cmim against VDD and a filter resistor) before it can be kept, and the
+followers' capacitance on B must be compensated in the Miller network. The
+vce bench of the landed design still plays the tones, the PD pulse and the
+power cycle only, so the 1 Vpp burst and the 1 us ramp remain in
+`signoff/pending` under overload_vce_burst.

@@ -39,6 +39,39 @@ The first two were measured before the output window's redesign. The servo
 is kept as it was, and the row stays open. A servo that is held while the
 output is overloaded, rather than a faster one, is the way to close it.
 
+## Servo hold on the second 1 Vpp branch, not kept
+
+A servo hold was built on the second branch of "Output stage through a 1 Vpp
+burst and a fast ramp", whose overload flags it uses. The hold opens both
+branches of the servo pair at their sources, armed by a latch once the loop
+has been in range for about 2 us, so that it stays off while the loop
+starts. It is set by the units sitting at their floor, by Q1 saturating, and
+by a surge detector on stage 2's current, which fires in the first positive
+half cycle. While held, the vpf clamp is cut (it leaks about 0.2 uA) and the
+gate lines of the stage 1 load and of M4 float, so that a burst cannot pull
+them through their filters, and 5 pF on the pair's gate limits the first
+half cycle's push into vpf.
+
+Recovery, the later of level and gain, overload bench on that branch,
+extracted core with the other blocks' schematics:
+
+| corner | 50 ohm, 0.3 Vpp | 50 ohm, 1 Vpp | 200 ohm, 0.3 Vpp | 200 ohm, 1 Vpp |
+|---|---|---|---|---|
+| tt | 1.65 us | 2.25 us | 1.65 us | 1.5 us |
+| slow_cold | 1.3 us | 1.45 us | 1.2 us | 1.45 us |
+| fast_hot | 1.3 us | 2.05 us | 1.3 us | 2.5 us |
+
+That meets the 5 us row at both levels and misses the 2 us one at tt and
+fast_hot. It was not merged, because the branch under it raised nf_r50 at
+fast_hot to 5.5 dB and cost the signal loop 11 degrees at slow_cold, and
+because the merge of both branches stopped on "timestep too small" in Q1
+in the nodeset transient. Its failed variants were a hold on the floor flag
+alone (3.0 us level, the vpf clamp's leak), the stage 1 load's line through
+its filter (gain 1 dB low at 1.5 us), the line tied to IREF (IREF itself
+moves in the burst), a surge threshold of twice the idle current (10 ns
+ahead of the floor flag only) and an RC filter on the pair's output gate
+(vpf 8 mV low at the release).
+
 ## Transient stopping in Q1
 
 With a 300 mV burst (about 0.42 Vpp at the pad), the transient at fast_hot
