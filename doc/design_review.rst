@@ -244,7 +244,12 @@ below 1 MHz, power-down edges, the drawn wiring and the measurement code.
        while the units are out of range. A first design (c2 follower, 25 uA
        floor, overload detector on the servo's hold input) reached 1.53 V and
        1.45 V at tt and broke startup_pd at slow_cold, so it was not kept.
-       The servo's hold input is built and tied low.
+       A second design (an HV cascode under the stage 1 load, followers into
+       the unit collectors, a servo hold on overload flags) held every
+       device within its rating through both bursts and recovered in 1.45
+       to 2.5 us, but raised nf_r50 at fast_hot to 5.5 dB and lost 11
+       degrees of signal-loop margin at slow_cold, so it was not kept
+       either. The servo's hold input is built and tied low.
      - overload bench at 0.3 and 1 Vpp, each sized at the corner (rows
        overload_recovery and overload_recovery_fast, open); the vce bench
        does not play the burst yet (signoff/pending); note on the output
@@ -257,7 +262,9 @@ below 1 MHz, power-down edges, the drawn wiring and the measurement code.
      - Planned: an HV path that pulls the cascode gate lines up with VDD
        until the replica carries its current. The catches tried with the
        first overload design brought the cascodes below 1.32 V but left MF at
-       1.74 V at slow_cold.
+       1.74 V at slow_cold. The second design's gate lines, with most of
+       their capacitance to VDD, and a pull-up on F kept every LV device
+       within 1.31 V on the 1 us ramp, and went with that design.
      - startup bench with 1, 10 and 100 us ramps; the vce bench does not
        ramp in 1 us yet (signoff/pending)
    * - 30
@@ -289,10 +296,14 @@ below 1 MHz, power-down edges, the drawn wiring and the measurement code.
        overshoots for 1.9 us, and the wake-up takes 8.7 us (10.6 us at the
        passives crossing) (finding 27).
      - degrades a duty-cycled patch
-     - Planned: the servo held and preset through the release and the
-       cascode gates following the units' current instead of the fixed hold.
-       Not built yet.
-     - startup bench, rows wake and pd_load_peak (open)
+     - Every step of the release now waits for the loop's start, seen as
+       c2 leaving VDD: the cascode gates' low level, the servo's reference
+       cut with the preset held, and the tie of the load gate line to the
+       IREF diode. At entry a PMOS pulls B to the trickle level before c2's
+       step reaches it. The wake-up is still about 7 us, set by M4's gate
+       filter, and stays open.
+     - startup bench, rows wake (open) and pd_load_peak; note on power-down
+       entry and wake-up
    * - 33
      - R1's 1.22 mA passed single Via1 and Via2 cuts (0.4 mA a cut in the
        kit's tech LEF) and 0.5 um of Metal2 and Metal3 (2.44 mA/um against

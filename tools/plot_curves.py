@@ -134,7 +134,8 @@ def startup(folder, out):
 def overload(folder, out):
     figure, axes = plt.subplots(4, 2, sharex=True, figsize=(9, 8))
     for column, (case, label) in enumerate(RANGES):
-        record = post.overload_file(folder / f"overload_{case}.dat")
+        # draw the 1 Vpp burst, the clamp level of a diode T/R switch
+        record = post.overload_file(folder / f"overload_{case}_high.dat")
         time, result = record["time"] * 1e6, record["result"]
         rise, fall = record["rise"] * 1e6, record["fall"] * 1e6
         recovered = fall + result["recovery"] * 1e6
@@ -169,7 +170,7 @@ def overload(folder, out):
         gain.set_ylabel("pilot gain, 1 us\nfrom idle (dB)")
         gain.set_xlabel("time (us)")
         gain.set_xlim(time[0], time[-1])
-    figure.suptitle(title("Overload burst and recovery", folder), fontsize=10)
+    figure.suptitle(title("Overload burst of 1 Vpp on the pad and recovery", folder), fontsize=10)
     figure.tight_layout()
     save(figure, out)
 

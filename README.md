@@ -15,58 +15,64 @@ KOTAR is the receive amplifier of a wearable ultrasound patch chip on IHP SG13G2
 
 ## Results
 
-Figures from `signoff run signoff/kotar.toml` and `signoff run signoff/kotar_core.toml` on 24 December 2026 (5.6 minutes on 8 cores, 30 CPU-minutes). Every bench simulates the core (Q1, its cascode, Rf, R1, R2a, R2b, MR, the termination and the switched capacitor) from its drawn and extracted layout, with capacitance from the extraction, and the other four blocks from their schematics. signoff's own table calls these "on the schematic", because four of the five blocks are schematics. The model row compares the Python model with the transistors at each corner, and the datasheet (`doc/datasheet.md`) gives the model's own figures beside them. The gain row is the range over 20 mismatch samples at each corner.
+Figures from `.ci/run` on a clean clone on 25 December 2026 (12.6 minutes on 8 cores, 67 CPU-minutes), which runs `signoff run` on `signoff/kotar_core.toml` and `signoff/kotar.toml`. Every bench simulates the core (Q1, its cascode, Rf, R1, R2a, R2b, MR, the termination and the switched capacitor) from its drawn and extracted layout, with capacitance from the extraction, and the other four blocks from their schematics. signoff's own table calls these "on the schematic", because four of the five blocks are schematics. The model row compares the Python model with the transistors at each corner, and the datasheet (`doc/datasheet.md`) gives the model's own figures beside them. The S11 and gain rows are the worst and the range over 20 mismatch samples at each corner.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| S11, 50 / 200 ohm range, 1 to 40 MHz | at most -10 dB | -19.1 / -17.9 | -16.9 / -16.0 | -18.6 / -17.8 | met, 6.0 dB to spare |
-| S11, 50 ohm range, drawn core alone in its own configuration | at most -10 dB | -19.1 | -16.9 | -18.6 | met |
-| gain at 5 MHz, both ranges, over 20 mismatch samples | 18.5 to 21.5 dB | 19.81 to 20.03 | 19.10 to 19.32 | 20.59 to 20.81 | met, 0.6 dB to spare |
-| -3 dB bandwidth, 50 / 200 ohm range | at least 45 MHz | 84.9 / 84.4 | 327 / 304 | 65.3 / 65.4 | met, 20.3 MHz to spare |
-| noise figure at 5 MHz, 50 ohm | at most 4 dB (stretch 3) | 3.81 | 3.43 | 4.27 | missed at fast_hot, pending |
+| S11, 50 / 200 ohm range, 1 to 40 MHz, 20 mismatch samples | at most -10 dB | -18.8 / -17.6 | -16.5 / -15.6 | -18.6 / -18.0 | met, 5.6 dB to spare |
+| S11, 50 ohm range, drawn core alone in its own configuration | at most -10 dB | -18.8 | -16.5 | -18.6 | met |
+| gain at 5 MHz, both ranges, 20 mismatch samples | 18.5 to 21.5 dB | 19.82 to 20.03 | 19.11 to 19.32 | 20.60 to 20.80 | met, 0.6 dB to spare |
+| -3 dB bandwidth, 50 / 200 ohm range | at least 45 MHz | 86.1 / 85.5 | 334 / 315 | 65.4 / 65.5 | met, 20.4 MHz to spare |
+| noise figure at 5 MHz, 50 ohm | at most 4 dB (stretch 3) | 3.80 | 3.42 | 4.27 | missed at fast_hot, pending |
 | noise figure at 5 MHz, 200 ohm | at most 2.5 dB | 1.46 | 1.29 | 1.69 | met, 0.81 dB to spare |
-| THD at 500 mVpp, 50 ohm range | at most -40 dBc | -47.5 | -47.8 | -44.4 | met, 4.4 dB to spare |
-| THD at 500 mVpp, 200 ohm range | at most -40 dBc | -46.5 | -45.8 | -43.5 | met, 3.5 dB to spare |
-| phase margin, signal loop, 50 ohm range, worst of five source cases | at least 45 deg | 67.9 | 54.5 | 66.4 | met, 9.5 deg to spare |
-| phase margin, signal loop, 200 ohm range, worst of three source cases | at least 45 deg | 75.6 | 56.6 | 53.7 | met, 8.7 deg to spare |
-| phase margin, bias loop | at least 45 deg | 89.2 | 88.8 | 89.5 | met |
-| settling after the supply ramp | at most 20 us | 7.4 | 7.3 | 7.3 | met |
-| settling after PD release (also after a ramp with PD high) | at most 10 us | 8.1 | 8.7 | 7.7 | met, 1.3 us to spare |
-| largest Vce of any npn13G2 | at most 1.5 V | 1.45 | 1.48 | 1.41 | met, 0.02 V to spare |
+| THD at 500 mVpp, 50 ohm range | at most -40 dBc | -47.6 | -47.7 | -44.4 | met, 4.4 dB to spare |
+| THD at 500 mVpp, 200 ohm range | at most -40 dBc | -46.6 | -45.8 | -43.5 | met, 3.5 dB to spare |
+| phase margin, signal loop, 50 ohm range, worst of five source cases | at least 45 deg | 65.7 | 50.8 | 65.3 | met, 5.8 deg to spare |
+| phase margin, signal loop, 200 ohm range, worst of three source cases | at least 45 deg | 76.4 | 57.4 | 54.2 | met, 9.2 deg to spare |
+| phase margin, bias loop | at least 45 deg | 89.2 | 88.9 | 89.6 | met |
+| settling after the 10 us supply ramp | at most 20 us | 3.8 | 4.1 | 3.4 | met |
+| settling after PD release (also after a ramp with PD high) | at most 10 us | 6.0 | 7.2 | 5.1 | met, 2.8 us to spare |
+| largest Vce of any npn13G2 | at most 1.5 V | 1.44 | 1.46 | 1.41 | met, 0.04 V to spare |
 | power at typical | at most 20 mW | 19.36 | | | met |
 | echo gain, cable-fed / direct transducer | 18.5 to 21.5 dB | 19.94 / 19.94 | 19.23 / 19.23 | 20.72 / 20.72 | met |
-| range settling (stretch) | at most 200 ns | 85 | 85 | 86 | met |
+| range settling (stretch) | at most 200 ns | 86 | 85 | 86 | met |
 | model against transistors, gain at 5 MHz, both ranges | at most 0.5 dB | 0.006 | 0.007 | 0.005 | met |
-| least Vce while the 500 mVpp tones play (project row) | at least 0.4 V | 0.48 | 0.46 | 0.47 | met |
-| largest Vce at slow_cold with VDD at 2.625 V (project row) | at most 1.5 V | | 1.497 | | met |
-| largest drain-source / gate-source / gate-drain voltage of any LV device (project rows) | at most 1.32 V | 1.16 / 1.11 / 1.12 | 1.28 / 1.19 / 1.19 | 1.31 / 1.02 / 1.03 | met |
-| overload recovery, level within 1% and gain within 0.1 dB (project row) | at most 5 us | 5.35 | 4.3 | 6.4 | missed at tt and fast_hot, pending |
-| residual on the load after the overload (project row) | at most 1 mVpp | 0.007 | 0.018 | 0.017 | met |
+| least Vce while the 500 mVpp tones play (project row) | at least 0.4 V | 0.49 | 0.44 | 0.50 | met |
+| largest Vce at slow_cold with VDD at 2.625 V (project row) | at most 1.5 V | | 1.492 | | met |
+| largest drain-source / gate-source / gate-drain voltage of any LV device (project rows) | at most 1.32 V | 1.18 / 1.11 / 1.12 | 1.30 / 1.19 / 1.20 | 1.31 / 1.02 / 1.03 | met |
+| overload recovery at 0.3 and 1 Vpp on the pad, level within 1% and gain within 0.1 dB (project row) | at most 5 us | 5.35 | 5.75 | 6.4 | missed, pending |
+| overload recovery, the same figure (project row) | at most 2 us | 5.35 | 5.75 | 6.4 | missed, pending |
+| residual on the load after the overload (project row) | at most 1 mVpp | 0.13 | 0.27 | 0.22 | met |
+| least distance of T from -180 deg below the crossover, 50 / 200 ohm (project rows) | at least 30 deg | 0.34 / 0.015 | 0.29 / 0.17 | 0.46 / 0.035 | missed, pending |
+| noise figure at 2 MHz, 50 ohm (project row) | at most 4.5 dB | 4.72 | 4.22 | 5.38 | missed at tt and fast_hot, pending |
+| noise figure at 2 MHz, 200 ohm (project row) | at most 2.5 dB | 1.87 | 1.63 | 2.22 | met, 0.28 dB to spare |
+| settling after every PD release (project row) | at most 5 us | 6.0 | 7.2 | 5.1 | missed, pending |
+| largest load voltage through PD entry and release (project row) | at most 0.7 V | 0.48 | 0.699 | 0.35 | met, 1 mV to spare |
 | supply current with PD high (project row) | at most 300 uA | 248 | 248 | 252 | met |
 | level shifter: MR gate after RANGE (project row) | at most 20 ns | 1.97 | 2.09 | 1.97 | met |
 | LU.b and wide-metal spacing violations in the drawn core (project rows) | 0 | 0 / 0 | | | met |
 
-The drawn core passes the kit's DRC deck and matches its schematic in LVS (`signoff/kotar_core.toml`). Compared with the last run on the schematic core, every row moved by less than its margin. The largest move is 3.8 degrees more phase margin in the 200 ohm range at slow_cold. The overload recovery at fast_hot is 0.05 us longer. S11 reads 0.1 to 0.5 dB worse than before only because the s11 bench now includes its 40 MHz point (`doc/notes/s11-band-edge.md`).
+The drawn core passes the kit's DRC deck and matches its schematic in LVS (`signoff/kotar_core.toml`). The vce bench plays the 10 us ramp, a PD pulse, the tones in both ranges and a power cycle with PD high. It does not yet play the 1 Vpp burst or the 1 us ramp, which are listed in `signoff/pending` (overload_vce_burst), so 1 Vpp at the pad and a supply that rises in less than 10 us are not yet within the ratings. Compared with the run before, the power-down release now waits for the loop's start, which moved the settling after a release from 7.7 to 8.7 us to 5.1 to 7.2 us and the load's peak at the PD entry from 0.83 V to 0.70 V. Every other row moved by less than its margin.
 
 The echo through both transducer models at typical, with the extracted core (`make plots`): the load is a copy of the pad burst scaled by 9.94 and delayed 2.2 ns, with a fit residual of 0.19%, no clipping and no ringing after the burst. The datasheet, `doc/datasheet.md`, gives the electrical characteristics, the curves and how to use KOTAR.
 
 ![Echo at typical](doc/plots/main_tt.png)
 
-The curves below are from transistor simulation at typical with the extracted core, drawn by `make datasheet-plots` outside CI (13 minutes on 3 cores).
+The curves below are from transistor simulation at typical with the extracted core, drawn by `make datasheet-plots` outside CI (13 minutes on 3 cores). The distortion sweep is from 24 December 2026, before the power-down release was reworked, which does not act on a steady tone; the start-up and overload curves were drawn again on 25 December 2026.
 
 The distortion at 5 MHz stays below -54 dBc up to 400 mVpp on the load and is -47.5 dBc in the 50 ohm range and -46.5 dBc in the 200 ohm range at 500 mVpp. Above 500 mVpp it rises steeply and reaches -40 dBc at 545 and 537 mVpp, so the row holds with less than 1 dB of level to spare. The load voltage cannot fall below zero, which is 0.33 V under its idle level, so 800 mVpp cannot be reached: the largest drive of the sweep gives 700 to 715 mVpp at -11 to -9 dBc.
 
 ![THD against output level at typical](doc/plots/thd_level_tt.png)
 
-After the supply ramp with PD low, the supply current and OUT settle in 7.4 us (within 1% of the final current and 5 mV of the final OUT). With PD high the amplifier draws 248 uA, and after the release both settle in 8.1 us, also when PD was held high through the ramp.
+After the 10 us supply ramp with PD low, the supply current and OUT settle in 3.8 us at typical (within 1% of the final current and 5 mV of the final OUT), and after a 1 us ramp in 7.8 us (CI run). With PD high the amplifier draws 248 uA. After a release both settle in 5.5 us, and in 6.0 us when PD was held high through the ramp, which misses the project's 5 us wake row. The load stays below 0.48 V through the PD entry and the release.
 
 ![Start-up and PD release at typical](doc/plots/startup_tt.png)
 
-During the overload burst the pad swings about 0.3 Vpp and the load clips between 0 and 0.78 V. The load's 1 us mean is back within 1% of its idle level (328 mV) 5.35 us after the burst in the 50 ohm range and 5.25 us in the 200 ohm range, and the pilot's gain is back within 0.1 dB after 4.05 and 4.30 us. The level is the slower of the two, and it keeps the recovery row open at tt.
+The overload bench plays a 2 us burst that puts about 0.3 Vpp on the pad, and one that puts 1 Vpp, through each transducer. At typical (CI run) the load's 1 us mean is back within 1% of its idle level (327 mV) 5.35 and 5.3 us after the 0.3 Vpp burst (50 and 200 ohm range), and the pilot's gain is back within 0.1 dB 5.25 and 5.3 us after the 1 Vpp burst. Both are set by the servo, whose integrator the burst upsets, and keep the recovery rows open. The plot shows the 1 Vpp burst.
 
 ![Overload recovery at typical](doc/plots/overload_tt.png)
 
-The shortest bench of each block was also run at the crossings of the specification's ranges, outside CI (`make crossings`, results in `doc/crossings.rst`). Every row holds there except the settling after a PD release at the passives crossing (ss devices with res and cap at bcs), 10.58 us, which is listed in `signoff/pending`.
+The shortest bench of each block was also run at the crossings of the specification's ranges, outside CI (`make crossings`, results in `doc/crossings.rst`). That run was made before the power-down release was reworked and has not been repeated since. Every row held there except the settling after a PD release at the passives crossing (ss devices with res and cap at bcs), 10.58 us, which stays listed in `signoff/pending` until `make crossings` is run again.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. Today the run ends `SIGNOFF OPEN`: every item that fails, and every part not built yet, is in `signoff/pending` with its best figure and the reason, and CI prints that list.
 
@@ -94,6 +100,7 @@ Other targets:
 | `make datasheet-plots` | runs the distortion sweep, the start-up and the overload benches at typical with the extracted core and redraws the three curves in `doc/plots` (outside CI) |
 | `make curves` | runs the model and noise benches at typical with the extracted core and redraws the model's gain, S11, noise figure and noise shares against the transistors' own points in `doc/plots` (outside CI, about 16 s) |
 | `make tables` | regenerates the npn13G2 fT and base-resistance table |
+| `make iref` | runs the reference current bench at 45, 50 and 55 uA at each corner and prints the gain, the IREF pin voltage and the supply current (outside CI) |
 
 ## Pins
 
@@ -126,7 +133,7 @@ Q1's current is set by its mirrored load. The servo compares the Q3B current, se
 
 The output units' cascodes are 80 um LV NMOS. Their gates come from a replica of E + I Re + Vbe + Vgs, through two gate lines (one for Q3A, one for Q3B and Q5) that follow the units' emitters by 15% and 20% at signal frequencies, so that every unit keeps at least 0.45 V of Vce at the 500 mVpp current peak and at most 1.48 V anywhere. In the 50 ohm range a 16.2 pF capacitor at X, switched by an HV NMOS driven like MR, keeps the signal loop's margin above 50 degrees with IN open and with the cable-fed transducer.
 
-In power-down X discharges, the servo's integrator is held at the level of a fold source replica, the output units trickle at 10 uA under cascode gates held 0.28 V low, and the supply current is about 0.25 mA. After a release the cascode gates stay low for 5 to 9 us, until the units carry their current.
+In power-down X discharges, the servo's integrator is held at the level of a fold source replica, the output units trickle at 10 uA under cascode gates held 0.28 V low, and the supply current is about 0.25 mA. On entry a PMOS pulls B to the trickle level before c2's step reaches it through the Miller capacitor, so the load stays inside its signal range. After a release nothing waits on a fixed delay. The cascode gates stay low, the servo's reference is cut and its integrator stays preset until a detector sees c2 leave VDD, which marks the loop's start, and the stage 1 load's gate line is tied to the IREF diode until about 0.5 us later (note "Power-down entry and wake-up").
 
 KOTAR has no clocked logic. RANGE and PD are static levels that `kotar_ctrl` shifts from DVDD to VDD with inverters, so the specification's logic checks (a self-checking bench around a model, a reset test in Icarus, the kit's OpenROAD flow) have nothing to judge, and no logic fault is planted. The level shifters are simulated as transistors in every bench and checked by the ctrl bench.
 
@@ -141,20 +148,20 @@ Every bench is a plain ngspice deck in `benches/`. Each places a 1 nH bond wire 
 | main | 5 MHz echo burst through each transducer, gain from pad to load, fit residual |
 | gain | AC gain at 5 MHz and -3 dB bandwidth in both ranges, over mismatch |
 | s11 | worst S11 from 1 to 40 MHz in both ranges |
-| noise | noise figure at 5 MHz against a 290 K source, with each device's share of the output noise in the log |
+| noise | noise figure against a 290 K source at 1, 2, 5, 10, 20 and 40 MHz in both ranges, with each device's share of the output noise in the log |
 | thd | THD at 500 mVpp on the load, with D's swing, M4's least current and the least MF, M4 and Q3A voltages in the log |
-| loop | return ratio at B (Tian's probe) for the reference resistor, IN open and each transducer with 0.5, 1.0 and 1.5 m of cable, and at the servo output |
-| startup | settling after the supply ramp and after PD release, also after a ramp with PD high; current with PD high |
-| vce | largest Vce of every npn13G2 over ramp, PD pulse, full swing in both ranges and a ramp with PD high; least Vce while the tones play; largest drain-source, gate-source and gate-drain voltage of every LV device |
+| loop | return ratio at B (Tian's probe) from 100 Hz for the reference resistor, IN open and each transducer with 0.5, 1.0 and 1.5 m of cable, and at the servo output; the phase margin at the crossover and the least distance of the phase from -180 degrees below it wherever the magnitude is above 1 (pm_low_band) |
+| startup | settling after supply ramps of 1, 10 and 100 us and after every PD release, also after a ramp with PD high; current with PD high; the largest voltage across the load through PD entry and release |
+| vce | largest Vce of every npn13G2 over the 10 us ramp, a PD pulse, full swing in both ranges (tones sized at each corner) and a power cycle with PD high; least Vce while the tones play; largest drain-source, gate-source and gate-drain voltage of every LV device |
 | power | idle power from VDD and DVDD, including the load current |
 | settle | output amplitude settling after RANGE toggles during a tone, also after a power-down in the 200 ohm range |
 | ctrl | level shifter delays, static current and output levels |
-| overload | recovery after a 5 MHz burst of more than five times full scale through each transducer, and the residual on the load after it |
+| overload | recovery after a 2 us, 5 MHz burst through each transducer at two levels, about 0.3 Vpp and 1 Vpp on the pad (sized at each corner), and the residual on the load after it |
 | model | the Python model from block simulations at the corner, against the transistors' own gain, S11 and noise figure (see The model) |
 
 `benches/datasheet.toml` adds the benches of the datasheet curves. Its thd_sweep bench plays the thd bench's tone (`benches/thd_tone.inc`) at the load swing set by `load_vpp` and prints the swing and THD in both ranges. The startup and overload decks are listed there again under names that no row reads, so a missed row does not stop the plots.
 
-The project's own rows beside the specification's: the least Vce during the tones (at least 0.4 V), every LV device's voltages (at most 1.32 V, the 1.2 V thin oxide of the SG13G2 Process Specification, section 1, plus the 10% that DVDD's range allows), overload recovery (at most 5 us, so the blind zone after the transmit pulse stays under 4 mm of tissue) and the quiet after it (at most 1 mVpp), the level shifters and the PD current.
+The project's own rows beside the specification's: the least Vce during the tones (at least 0.4 V), the largest Vce at slow_cold with VDD at 2.625 V, every LV device's voltages (at most 1.32 V, the 1.2 V thin oxide of the SG13G2 Process Specification, section 1, plus the 10% that DVDD's range allows), the overload recovery at both levels (at most 5 us, so the blind zone after the transmit pulse stays under 4 mm of tissue, and at most 2 us for a recovery set by the signal loop) and the quiet after it (at most 1 mVpp), the signal loop's least distance from -180 degrees below its crossover (at least 30 degrees, so the loop is stable unconditionally), the noise figure at 2 MHz (at most 4.5 dB and 2.5 dB), the settling after every PD release (at most 5 us), the load's peak through PD entry and release (at most 0.7 V, the top of its signal range), the level shifters and the PD current.
 
 The measurement code in `kotar/` (THD, noise figure and noise shares, return ratio and phase margin, settling, Vce and device voltages, echo gain, AC gain and bandwidth, overload recovery) has its own tests in `tests/`.
 
@@ -216,15 +223,15 @@ The bond wires, pad capacitances and load are read from `benches/fixture.inc`, a
 | model_nf_r50_db, model_nf_r200_db | the model's noise figure at 5 MHz |
 | transistor_gain_r50_db to transistor_nf_r200_db | the same figures from the bench's own transistor runs |
 
-From `signoff sim signoff/kotar.toml model --corner CORNER` on 24 December 2026, with the extracted core in place, 50 / 200 ohm range:
+From the model bench in the CI run of 25 December 2026, with the extracted core in place, 50 / 200 ohm range:
 
 | corner | gain error, dB | gain, model / transistors, dB | worst S11, model / transistors, dB | NF, model / transistors, dB |
 |---|---|---|---|---|
-| tt | 0.006 | 19.95 / 19.96 | -19.6 / -19.1, -19.0 / -17.9 | 3.47 / 3.81, 1.31 / 1.47 |
-| slow_cold | 0.007 | 19.24 / 19.25 | -17.0 / -16.9, -16.9 / -16.0 | 3.06 / 3.43, 1.14 / 1.29 |
-| fast_hot | 0.005 | 20.73 / 20.73 | -19.3 / -18.6, -18.6 / -17.8 | 3.92 / 4.27, 1.53 / 1.69 |
+| tt | 0.006 | 19.95 / 19.96 | -19.4 / -19.2, -17.7 / -18.0 | 3.47 / 3.80, 1.31 / 1.46 |
+| slow_cold | 0.007 | 19.24 / 19.25 | -16.9 / -16.9, -16.1 / -15.9 | 3.06 / 3.42, 1.14 / 1.29 |
+| fast_hot | 0.005 | 20.73 / 20.73 | -19.2 / -18.8, -17.4 / -18.2 | 3.92 / 4.27, 1.53 / 1.69 |
 
-The model's F - 1 is about 13% below the transistors'. It leaves out the bias block (mostly the servo, about 6% of F - 1 at typical), Q1's parasitic base resistance and the flicker noise of the emitter resistors. Its S11 is 0.1 to 1.1 dB better than the transistors' near 40 MHz, where the 200 ohm range's match depends most on the divider's parasitics.
+The model's F - 1 is about 13% below the transistors'. It leaves out the bias block (mostly the servo, about 6% of F - 1 at typical), Q1's parasitic base resistance and the flicker noise of the emitter resistors. Its worst S11 is within 0.8 dB of the transistors', up to 0.4 dB better in the 50 ohm range and up to 0.8 dB worse in the 200 ohm range, where the match depends most on the divider's parasitics near 40 MHz.
 
 `make curves` draws the model's gain, S11 and noise figure from 0.5 to 100 MHz in both ranges, with the transistors' own gain and S11 at 1, 5, 20, 40 and 100 MHz and noise figure at 1, 5 and 20 MHz as markers (`doc/plots/model_gain_tt.png`, `model_s11_tt.png` and `model_nf_tt.png`), and the model's noise shares at 5 MHz beside the noise bench's device shares (`model_noise_shares_tt.png`). In its run of 24 December 2026 at tt with the extracted core, the largest differences at the check points are 0.21 dB of gain and 2.1 dB of S11 (200 ohm range), both at 100 MHz, and 3.4 dB of noise figure at 1 MHz in the 50 ohm range. The noise bench's deck run by hand at 1 MHz gives the bias block 62% of the output noise there (the servo alone 49%), and the model leaves that block out.
 

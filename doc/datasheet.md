@@ -54,39 +54,58 @@ KOTAR has no clocked logic. RANGE and PD are static levels, which thick-oxide in
 The three corners are tt (typical devices and passives, 2.5 V, 27 C), slow_cold (ss devices, worst-case passives and npn, 2.375 V, -20 C) and fast_hot (ff devices, best-case passives and npn, 2.625 V, 85 C).
 ## Electrical characteristics
 
-Over the three corners, from `signoff run` of `signoff/kotar.toml` and `signoff/kotar_core.toml` on 24 December 2026, the run whose figures the README's table gives. Transistor figures come from the extracted core with the other four blocks' schematics, and the model's from `kotar/model.py` with its parameters from block simulations at the same corner (the model bench). Min and max are over the corners, and over 20 mismatch samples at each corner where the row says so. Typical is tt.
+Over the three corners, from the CI run of 25 December 2026 (`.ci/run`, which runs `signoff run` on `signoff/kotar_core.toml` and `signoff/kotar.toml`), the run whose figures the README's table gives. Transistor figures come from the extracted core with the other four blocks' schematics, and the model's from `kotar/model.py` with its parameters from block simulations at the same corner (the model bench). Min and max are over the corners, and over 20 mismatch samples at each corner where the row says so. Typical is tt. For S11, min is the best corner's worst value.
 
 | parameter | conditions | min | typical | max | unit | from |
 |---|---|---|---|---|---|---|
-| gain, pad to load | 5 MHz, either range, 20 mismatch samples a corner | 19.10 | 19.96 | 20.81 | dB | extracted core |
+| gain, pad to load | 5 MHz, either range, 20 mismatch samples a corner | 19.11 | 19.96 | 20.80 | dB | extracted core |
 | gain, pad to load | 5 MHz, either range | 19.24 | 19.95 | 20.73 | dB | model |
-| -3 dB bandwidth | 50 ohm range | 65.3 | 84.9 | 327 | MHz | extracted core |
-| -3 dB bandwidth | 200 ohm range | 65.4 | 84.4 | 304 | MHz | extracted core |
-| worst S11, 1 to 40 MHz | 50 ohm range, 50 ohm source | -19.1 | -19.1 | -16.9 | dB | extracted core |
-| worst S11, 1 to 40 MHz | 50 ohm range, 50 ohm source | -19.6 | -19.6 | -17.0 | dB | model |
-| worst S11, 1 to 40 MHz | 200 ohm range, 200 ohm source | -17.9 | -17.9 | -16.0 | dB | extracted core |
-| worst S11, 1 to 40 MHz | 200 ohm range, 200 ohm source | -19.0 | -19.0 | -16.9 | dB | model |
-| noise figure | 5 MHz, 50 ohm source at 290 K | 3.43 | 3.81 | 4.27 | dB | extracted core |
+| -3 dB bandwidth | 50 ohm range | 65.4 | 86.1 | 334 | MHz | extracted core |
+| -3 dB bandwidth | 200 ohm range | 65.5 | 85.5 | 315 | MHz | extracted core |
+| worst S11, 1 to 40 MHz | 50 ohm range, 50 ohm source, 20 mismatch samples a corner | -18.8 | -18.8 | -16.5 | dB | extracted core |
+| worst S11, 1 to 40 MHz | 50 ohm range, 50 ohm source | -19.4 | -19.4 | -16.9 | dB | model |
+| worst S11, 1 to 40 MHz | 200 ohm range, 200 ohm source, 20 mismatch samples a corner | -18.0 | -17.6 | -15.6 | dB | extracted core |
+| worst S11, 1 to 40 MHz | 200 ohm range, 200 ohm source | -17.7 | -17.7 | -16.1 | dB | model |
+| noise figure | 5 MHz, 50 ohm source at 290 K, the load's own noise left out | 3.42 | 3.80 | 4.27 | dB | extracted core |
 | noise figure | 5 MHz, 50 ohm source at 290 K | 3.06 | 3.47 | 3.92 | dB | model |
-| noise figure | 5 MHz, 200 ohm source at 290 K | 1.29 | 1.46 | 1.69 | dB | extracted core |
+| noise figure | 5 MHz, 200 ohm source at 290 K, the load's own noise left out | 1.29 | 1.46 | 1.69 | dB | extracted core |
 | noise figure | 5 MHz, 200 ohm source at 290 K | 1.14 | 1.31 | 1.53 | dB | model |
-| THD | 5 MHz, 500 mVpp on the load, 50 ohm range | -47.8 | -47.5 | -44.4 | dBc | extracted core |
-| THD | 5 MHz, 500 mVpp on the load, 200 ohm range | -46.5 | -46.5 | -43.5 | dBc | extracted core |
+| noise figure | 2 MHz, 50 ohm source | 4.22 | 4.72 | 5.38 | dB | extracted core |
+| noise figure | 2 MHz, 200 ohm source | 1.63 | 1.87 | 2.22 | dB | extracted core |
+| THD | 5 MHz, 500 mVpp on the load, 50 ohm range | -47.7 | -47.6 | -44.4 | dBc | extracted core |
+| THD | 5 MHz, 500 mVpp on the load, 200 ohm range | -46.6 | -46.6 | -43.5 | dBc | extracted core |
 | echo gain | 5 MHz burst through either transducer model | 19.23 | 19.94 | 20.72 | dB | extracted core |
-| phase margin, signal loop | 50 ohm range, worst of five source cases | 54.5 | 67.9 | | deg | extracted core |
-| phase margin, signal loop | 200 ohm range, worst of three source cases | 53.7 | 75.6 | | deg | extracted core |
-| phase margin, bias loop | | 88.8 | 89.2 | | deg | extracted core |
-| settling after the supply ramp | supply current within 1%, OUT within 5 mV | | 7.4 | 7.4 | us | extracted core |
-| settling after PD release | also after a ramp with PD high | | 8.1 | 8.7 | us | extracted core |
-| output settling after a RANGE change | within 1% of the final amplitude | | 85 | 86 | ns | extracted core |
-| overload recovery | 2 us burst of more than five times full scale, level within 1% and gain within 0.1 dB | 4.3 | 5.35 | 6.4 | us | extracted core |
-| largest Vce of any npn13G2 | start-up, PD pulse, full swing | | 1.45 | 1.48 | V | extracted core |
-| largest Vce of any npn13G2 | slow_cold at VDD 2.625 V | | | 1.497 | V | extracted core |
+| phase margin, signal loop | 50 ohm range, worst of five source cases | 50.8 | 65.7 | | deg | extracted core |
+| phase margin, signal loop | 200 ohm range, worst of three source cases | 54.2 | 76.4 | | deg | extracted core |
+| least distance of the loop's phase from -180 deg below its crossover | 50 / 200 ohm range, worst source case | 0.29 / 0.015 | 0.34 / 0.015 | | deg | extracted core |
+| phase margin, bias loop | | 88.9 | 89.2 | | deg | extracted core |
+| settling after a 10 us supply ramp | supply current within 1%, OUT within 5 mV | | 3.8 | 4.1 | us | extracted core |
+| settling after a 1 us supply ramp | the same | | 7.8 | 7.8 | us | extracted core |
+| settling after PD release | also after a ramp with PD high | | 6.0 | 7.2 | us | extracted core |
+| largest load voltage through PD entry and release | | | 0.48 | 0.70 | V | extracted core |
+| output settling after a RANGE change | within 1% of the final amplitude | | 86 | 86 | ns | extracted core |
+| overload recovery | 2 us bursts at 0.3 and 1 Vpp on the pad through each transducer, level within 1% and gain within 0.1 dB, worst case | 5.35 | 5.35 | 6.4 | us | extracted core |
+| largest Vce of any npn13G2 | 10 us ramp, PD pulse, full swing, power cycle | | 1.44 | 1.46 | V | extracted core |
+| largest Vce of any npn13G2 | slow_cold at VDD 2.625 V | | | 1.492 | V | extracted core |
+| largest voltage across any LV MOS device | the same cases | | 1.18 | 1.31 | V | extracted core |
 | power | VDD and DVDD, with the output current through the load | | 19.36 | | mW | extracted core |
 | supply current in power-down | PD high | 248 | 248 | 252 | uA | extracted core |
 | model against transistors | gain at 5 MHz, both ranges | | 0.006 | 0.007 | dB | model and extracted core |
 
-The noise figure in the 50 ohm range misses its 4 dB limit at fast_hot (4.27 dB) and the overload recovery its own 5 us limit at tt and fast_hot. Both are listed in `signoff/pending` with three recorded attempts each.
+The noise figure against frequency, from the noise bench of the same run (extracted core, the load's own noise left out):
+
+| source, corner | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 40 MHz |
+|---|---|---|---|---|---|---|
+| 50 ohm, tt | 7.29 | 4.72 | 3.80 | 3.67 | 3.72 | 3.95 |
+| 50 ohm, slow_cold | 6.59 | 4.22 | 3.42 | 3.31 | 3.38 | 3.62 |
+| 50 ohm, fast_hot | 8.29 | 5.38 | 4.27 | 4.09 | 4.12 | 4.33 |
+| 200 ohm, tt | 3.19 | 1.87 | 1.46 | 1.41 | 1.44 | 1.57 |
+| 200 ohm, slow_cold | 2.79 | 1.63 | 1.29 | 1.25 | 1.29 | 1.43 |
+| 200 ohm, fast_hot | 3.85 | 2.22 | 1.69 | 1.62 | 1.64 | 1.75 |
+
+Figures in dB. Below 2 MHz the bias block's noise, mostly the servo pair's through the fold source, dominates.
+
+Rows still open, each listed in `signoff/pending` with its best figure and its recorded attempts: the noise figure in the 50 ohm range at fast_hot (4.27 dB against 4 dB), the 50 ohm noise figure at 2 MHz (5.38 dB against 4.5 dB), the overload recovery (6.4 us against 5 us, and 2 us for the fast row), the settling after every PD release (7.2 us against 5 us) and the signal loop's distance from -180 degrees below its crossover (0.015 degrees against 30). The signal loop is stable with its phase margin at the crossover, but its phase passes within a fraction of a degree of -180 degrees below the crossover while the loop gain is above 1, so it is only conditionally stable.
 
 ## Curves
 
@@ -100,7 +119,7 @@ S11 against frequency in both ranges, from the model, with the transistors' S11 
 
 ![S11 against frequency](plots/model_s11_tt.png)
 
-Noise figure against frequency, from the model, with the transistors' at 1, 5 and 20 MHz. At 5 MHz the model reads 0.34 dB (50 ohm) and 0.15 dB (200 ohm) low, because it leaves out the bias block. Below 2 MHz the transistors' noise figure rises steeply, to about 7.3 dB at 1 MHz in the 50 ohm range, and the model does not follow (`doc/notes/servo-noise-low-band.md`).
+Noise figure against frequency, from the model, with the transistors' at 1, 5 and 20 MHz. At 5 MHz the model reads 0.33 dB (50 ohm) and 0.15 dB (200 ohm) low in the CI run of 25 December 2026, because it leaves out the bias block. Below 2 MHz the transistors' noise figure rises steeply, to about 7.3 dB at 1 MHz in the 50 ohm range, and the model does not follow (`doc/notes/servo-noise-low-band.md`).
 
 ![Noise figure against frequency](plots/model_nf_tt.png)
 
@@ -116,11 +135,11 @@ The echo through both transducer models, from the transistors (`make plots`). Th
 
 ![Echo](plots/main_tt.png)
 
-Supply current and output after the supply ramp and after a PD release, from the transistors (`make datasheet-plots`).
+Supply current and output after the supply ramp and after a PD release, from the transistors (`make datasheet-plots`, 25 December 2026).
 
 ![Start-up and PD release](plots/startup_tt.png)
 
-Pad and load voltage around an overload burst and the recovery after it, from the transistors (`make datasheet-plots`).
+Pad and load voltage around the 1 Vpp overload burst and the recovery after it, from the transistors (`make datasheet-plots`, 25 December 2026). The load's level is back within 2.2 us (50 ohm) and 1.65 us (200 ohm), and the pilot's gain within 0.1 dB after 5.25 and 5.3 us.
 
 ![Overload recovery](plots/overload_tt.png)
 
@@ -136,11 +155,11 @@ The drawn core (`make plots`), 134 by 211 um. The README's Layout section lists 
 
 **RANGE.** RANGE low selects the 50 ohm match, RANGE high the 200 ohm match. It is a static DVDD level. The MR gate follows RANGE within 2.1 ns, and the output amplitude settles within 1% of its final value within 86 ns of a change, also during a tone. Change RANGE between echoes, not during one you want to keep.
 
-**Supply ramp.** The startup bench brings VDD up from zero in 1, 10 and 100 us. The amplifier settles after each, within 20 us even for the 1 us ramp. Every device stays inside its rating on the 10 us ramp (vce bench), and on longer ramps it follows the supply. A 1 us ramp is not yet within the ratings: the Q3B and Q5 cascodes see up to 2.3 V for about 2 us, because their gate line comes up after OUT (`signoff/pending`). Use a regulator that rises in 10 us or more.
+**Supply ramp.** The startup bench brings VDD up from zero in 1, 10 and 100 us. The amplifier settles after each, within 7.8 us of the end of the 1 us ramp and 4.1 us of the end of the 10 us ramp. Every device stays inside its rating on the 10 us ramp (vce bench), and on longer ramps it follows the supply. A 1 us ramp is not yet within the ratings: the Q3B and Q5 cascodes see up to 2.3 V for about 2 us, because their gate line comes up after OUT (`signoff/pending`). Use a regulator that rises in 10 us or more.
 
-**Power-down.** PD high stops every current except the reference, the servo's preset and a 10 uA trickle in the output units, about 250 uA from VDD in all. After PD falls, the output is within 5 mV and the supply current within 1% of their final values within 8.85 us at the slowest corner. Release PD at least 10 us before the first echo you want to keep. The load voltage leaves its 0 to 0.7 V range for about 50 ns at the PD entry (up to 0.83 V), which misses the project's 0.7 V row.
+**Power-down.** PD high stops every current except the reference, the servo's preset and a 10 uA trickle in the output units, about 250 uA from VDD in all. After PD falls, the amplifier waits for its loop to start before it lets the cascode gates and the servo go, and the output is within 5 mV and the supply current within 1% of their final values within 7.2 us at the slowest corner (6.0 us at typical). That misses the project's 5 us row, so release PD at least 8 us before the first echo you want to keep. The load stays inside its 0 to 0.7 V range through the entry and the release (0.70 V at most, at slow_cold).
 
-**Overload.** A transmit pulse that reaches IN drives the output into clipping. The overload bench plays a 2 us burst of 0.3 Vpp and one of 1 Vpp at the pad, the clamp level of a diode T/R switch, through each transducer. The load is back within 1% of its idle level and the gain within 0.1 dB after 5.75 to 6.3 us (6.3 us at fast_hot), which misses the project's 5 us row, listed as open in `signoff/pending`. No oscillation remains after the burst. The device ratings are checked without a burst only. At 1 Vpp the output units reach a Vce of 1.63 V and the stage 1 load 2.03 V (tt), above their ratings, so 1 Vpp at the pad is not yet a safe level (`signoff/pending`).
+**Overload.** A transmit pulse that reaches IN drives the output into clipping. The overload bench plays a 2 us burst that puts 0.3 Vpp on the pad and one that puts 1 Vpp, the clamp level of a diode T/R switch, through each transducer. The load is back within 1% of its idle level and the gain within 0.1 dB after 5.35 to 6.4 us (6.4 us at fast_hot), which misses the project's 5 us row, listed as open in `signoff/pending`. No oscillation remains after the burst. The device ratings are checked without a burst only. At 1 Vpp the output units reach a Vce of 1.63 V and the stage 1 load 2.03 V (tt, measured before the power-down rework), above their ratings, so 1 Vpp at the pad is not yet a safe level (`signoff/pending`).
 
 **Output level.** OUT idles 0.33 V below VDD, and the load voltage cannot change sign, so the load swings at most about 0.7 Vpp. Distortion rises quickly above 500 mVpp, as the THD curve shows, so keep the echo at the pad below 50 mVpp for the rated THD.
 

@@ -73,12 +73,12 @@ that the landed design meets. The signoff sim of its noise, thd, loop,
 startup, overload and vce benches at the three corners, with the power-down
 release below merged into it, gave:
 
-| row | branch | landed design |
+| row | branch | design as kept, CI run of 25 December 2026 |
 |---|---|---|
 | nf_r50, fast_hot | 5.53 dB | 4.27 dB |
 | nf_r200, fast_hot | 2.31 dB | 1.69 dB |
 | pm_signal_r50, slow_cold | 39.2 deg | 50.8 deg |
-| vce, fast_hot | no value, the transient stopped on "timestep too small" in Q1 at 34.7 us | 1.44 V |
+| vce, fast_hot | no value, the transient stopped on "timestep too small" in Q1 at 34.7 us | 1.405 V |
 
 At 5 MHz and fast_hot the new cascode's gate line is the largest bias source
 of output noise: its sink 11.1%, the NMOS reference that mirrors into that

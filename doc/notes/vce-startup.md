@@ -14,10 +14,10 @@ Fixes:
   to 1 mA. A 2 pF capacitor on its gate absorbs the step of its drain at a
   release, which otherwise lifted B by 0.13 V for 20 ns.
 - The replica sits 0.28 V lower in power-down, and stays there after a ramp
-  or a release until the switch gate in kotar_bias has discharged, 5 to 9 us
-  later. By then the units carry their current. Do not shorten this delay
-  below the loop's start: a unit at its trickle under the working gate level
-  reaches about 1.6 V.
+  or a release until the loop has started, which a detector on c2 reports
+  (note "Power-down entry and wake-up"). By then the units carry their
+  current. Never end the low level before the loop's start: a unit at its
+  trickle under the working gate level reaches about 1.6 V.
 - The cascode gates join the replica at once on entry into power-down, so
   the collectors fall with the current.
 
