@@ -2,6 +2,7 @@
 """KOTAR crossing results."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -29,7 +30,8 @@ The shortest bench of each block was run once, outside CI, at the
 crossings of the specification's ranges: slow devices at the cold end with
 the high supply, fast devices at the hot end with the low supply, and the
 passives at the opposite corner to the transistors. Every figure is from the
-schematic. The benches were {benches}.
+extracted core with the other blocks' schematics. The benches were
+{benches}.
 """
 
 
@@ -42,7 +44,8 @@ def read_table(path):
         raise SystemExit(f"crossings: {path} does not start with the expected header")
     rows = []
     for number, line in enumerate(lines[2:], 3):
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # signoff escapes a pipe inside a cell as \|, which RST reads alike
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) != len(COLUMNS):
             raise SystemExit(f"crossings: {path} line {number} has {len(cells)} cells")
         rows.append(dict(zip(COLUMNS, cells)))

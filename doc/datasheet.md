@@ -170,4 +170,4 @@ The drawn core (`make plots`), 134 by 211 um. The README's Layout section lists 
 - Antenna rules and metal density, which the sign-off leaves to the chip.
 - Voltages across devices beyond the project's own rows (Vce of every npn13G2, the LV devices' terminal voltages), and any device voltage during an overload burst or a supply ramp faster than 10 us.
 - Noise of the bias and the reference source, ESD at the pads, and the time-gain-control stage that a later phase adds.
-- Corners other than the three, except for the crossings in `doc/crossings.rst`, which were run once outside CI on the schematic core.
+- Corners other than the three, except for the crossings in `doc/crossings.rst`, which were run outside CI on 25 December 2026 with the extracted core.

@@ -88,5 +88,6 @@ The servo also sets how fast the output settles after a release. With the
 faster servos above, the PD release settled in 5.0 to 6.6 us; with the
 servo as kept it takes 7.7 to 8.7 us at the three corners, and 10.58 us at
 the passives crossing (ss devices with res and cap at bcs) after a ramp with
-PD high, against the 10 us row. That crossing is not a corner that CI can
-run, so it stays listed in `signoff/pending`.
+PD high, against the 10 us row. Since the release waits for the loop's
+start (note "Power-down entry and wake-up"), it takes 5.1 to 7.2 us at the
+corners and 2.7 to 7.3 us at the crossings, so the row holds there too.

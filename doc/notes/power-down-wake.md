@@ -76,7 +76,8 @@ ramp with PD held high. On a branch with the second 1 Vpp output stage,
 where an HV cascode under the stage 1 load lets M4's gate filter be
 bypassed, the same release gave 1.76 to 3.12 us and 0.40 to 0.53 V, and 3.67
 us at the passives crossing (ss devices and slow npn with res and cap at
-bcs, 27 C, 2.5 V). The crossings were not run again on the design as kept.
+bcs, 27 C, 2.5 V). On the design as kept, `make crossings` gives 2.66 to 7.35 us
+at the four crossings (2.66 us at that one), with the load below 0.60 V.
 
 In the vce bench of the same CI run the largest Vce is 1.464 V at
 slow_cold (Q5, after the release that follows the power cycle) and 1.492 V
