@@ -35,17 +35,24 @@ extracted core with the other blocks' schematics. The benches were
 """
 
 
+def cells_of(line):
+    """Return the cells of a markdown table line.
+
+    signoff escapes a pipe inside a cell as \\|, which RST reads alike.
+    """
+    return [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
 def read_table(path):
     """Return the rows of a signoff table.md as dicts keyed by COLUMNS."""
     if not path.is_file():
         raise SystemExit(f"crossings: {path} is missing; run make crossings first")
     lines = path.read_text().splitlines()
-    if len(lines) < 3 or [cell.strip() for cell in lines[0].strip("|").split("|")] != list(COLUMNS):
+    if len(lines) < 3 or cells_of(lines[0]) != list(COLUMNS):
         raise SystemExit(f"crossings: {path} does not start with the expected header")
     rows = []
     for number, line in enumerate(lines[2:], 3):
-        # signoff escapes a pipe inside a cell as \|, which RST reads alike
-        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+        cells = cells_of(line)
         if len(cells) != len(COLUMNS):
             raise SystemExit(f"crossings: {path} line {number} has {len(cells)} cells")
         rows.append(dict(zip(COLUMNS, cells)))
