@@ -12,7 +12,7 @@ were run against it, and slips were planted in a copy of the measurement code
 to see which ones its tests missed. Each suspected cause was then confirmed by
 one controlled change in a scratch copy. Rows 23 to 26 come from drawing
 the core, its DRC, its LVS and the benches on its extracted netlist. Row 27
-comes from checking the model against the transistors. Rows 28 to 39
+comes from checking the model against the transistors. Rows 28 to 40
 come from running the amplifier with its drawn core in the cases that its
 benches left out: a transmit pulse at the pad, fast supply ramps, the loop
 below 1 MHz, power-down edges, the drawn wiring and the measurement code.
@@ -379,3 +379,10 @@ below 1 MHz, power-down edges, the drawn wiring and the measurement code.
      - Planned: the kit's analog pad cell at IN and OUT in the fixture. Not
        built yet.
      - signoff/pending (pad_cells)
+   * - 40
+     - The datasheet left a capacitor-coupled resistive source, IREF at
+       45 uA and the 0.3 Vpp burst as safe, and overstated the gain at
+       40 MHz and the crossings.
+     - misleads users
+     - Conditions stated where they hold.
+     - datasheet, README

@@ -30,8 +30,8 @@ Figures from `.ci/run` on a clean clone on 25 December 2026 (12.6 minutes on 8 c
 | phase margin, signal loop, 50 ohm range, worst of five source cases | at least 45 deg | 65.7 | 50.8 | 65.3 | met, 5.8 deg to spare |
 | phase margin, signal loop, 200 ohm range, worst of three source cases | at least 45 deg | 76.4 | 57.4 | 54.2 | met, 9.2 deg to spare |
 | phase margin, bias loop | at least 45 deg | 89.2 | 88.9 | 89.6 | met |
-| settling after the 10 us supply ramp | at most 20 us | 3.8 | 4.1 | 3.4 | met |
-| settling after PD release (also after a ramp with PD high) | at most 10 us | 6.0 | 7.2 | 5.1 | met, 2.8 us to spare |
+| settling after the 10 us supply ramp, transducer model at IN | at most 20 us | 3.8 | 4.1 | 3.4 | met |
+| settling after PD release, transducer model at IN (also after a ramp with PD high) | at most 10 us | 6.0 | 7.2 | 5.1 | met, 2.8 us to spare |
 | largest Vce of any npn13G2 | at most 1.5 V | 1.44 | 1.46 | 1.41 | met, 0.04 V to spare |
 | power at typical | at most 20 mW | 19.36 | | | met |
 | echo gain, cable-fed / direct transducer | 18.5 to 21.5 dB | 19.94 / 19.94 | 19.23 / 19.23 | 20.72 / 20.72 | met |
@@ -46,13 +46,13 @@ Figures from `.ci/run` on a clean clone on 25 December 2026 (12.6 minutes on 8 c
 | least distance of T from -180 deg below the crossover, 50 / 200 ohm (project rows) | at least 30 deg | 0.34 / 0.015 | 0.29 / 0.17 | 0.46 / 0.035 | missed, pending |
 | noise figure at 2 MHz, 50 ohm (project row) | at most 4.5 dB | 4.72 | 4.22 | 5.38 | missed at tt and fast_hot, pending |
 | noise figure at 2 MHz, 200 ohm (project row) | at most 2.5 dB | 1.87 | 1.63 | 2.22 | met, 0.28 dB to spare |
-| settling after every PD release (project row) | at most 5 us | 6.0 | 7.2 | 5.1 | missed, pending |
+| settling after every PD release, transducer model at IN (project row) | at most 5 us | 6.0 | 7.2 | 5.1 | missed, pending |
 | largest load voltage through PD entry and release (project row) | at most 0.7 V | 0.48 | 0.699 | 0.35 | met, 1 mV to spare |
 | supply current with PD high (project row) | at most 300 uA | 248 | 248 | 252 | met |
 | level shifter: MR gate after RANGE (project row) | at most 20 ns | 1.97 | 2.09 | 1.97 | met |
 | LU.b and wide-metal spacing violations in the drawn core (project rows) | 0 | 0 / 0 | | | met |
 
-The drawn core passes the kit's DRC deck and matches its schematic in LVS (`signoff/kotar_core.toml`). The vce bench plays the 10 us ramp, a PD pulse, the tones in both ranges and a power cycle with PD high. It does not yet play the 1 Vpp burst or the 1 us ramp, which are listed in `signoff/pending` (overload_vce_burst), so 1 Vpp at the pad and a supply that rises in less than 10 us are not yet within the ratings. Compared with the run before, the power-down release now waits for the loop's start, which moved the settling after a release from 7.7 to 8.7 us to 5.1 to 7.2 us and the load's peak at the PD entry from 0.83 V to 0.70 V. Every other row moved by less than its margin.
+The drawn core passes the kit's DRC deck and matches its schematic in LVS (`signoff/kotar_core.toml`). The vce bench plays the 10 us ramp, a PD pulse, the tones in both ranges and a power cycle with PD high. It does not yet play an overload burst or the 1 us ramp, which are listed in `signoff/pending` (overload_vce_burst). Both burst levels and the 1 us ramp break the ratings, so no overload level at the pad and no supply that rises in less than 10 us is yet within them. Compared with the run before, the power-down release now waits for the loop's start, which moved the settling after a release from 7.7 to 8.7 us to 5.1 to 7.2 us and the load's peak at the PD entry from 0.83 V to 0.70 V. Every other row moved by less than its margin.
 
 The echo through both transducer models at typical, with the extracted core (`make plots`): the load is a copy of the pad burst scaled by 9.94 and delayed 2.2 ns, with a fit residual of 0.19%, no clipping and no ringing after the burst. The datasheet, `doc/datasheet.md`, gives the electrical characteristics, the curves and how to use KOTAR.
 
@@ -72,7 +72,7 @@ The overload bench plays a 2 us burst that puts about 0.3 Vpp on the pad, and on
 
 ![Overload recovery at typical](doc/plots/overload_tt.png)
 
-The shortest bench of each block was also run at the crossings of the specification's ranges, outside CI (`make crossings` on 25 December 2026, extracted core with the other blocks' schematics, results in `doc/crossings.rst`). Every row of the specification holds there. The settling after a PD release is 2.7 to 7.3 us (7.3 us with ff devices and passives at wcs), so the project's 5 us wake row is missed at three crossings as at the corners, and the signal loop's low-band rows are missed everywhere.
+The shortest bench of each block was also run at the crossings of the specification's ranges, outside CI (`make crossings` on 25 December 2026, extracted core with the other blocks' schematics, results in `doc/crossings.rst`). Every row of the specification that those benches measure holds there; the noise figure and the power were not run at the crossings. The settling after a PD release is 2.7 to 7.3 us (7.3 us with ff devices and passives at wcs), so the project's 5 us wake row is missed at three crossings as at the corners, and the signal loop's low-band rows are missed everywhere.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. Today the run ends `SIGNOFF OPEN`: every item that fails, and every part not built yet, is in `signoff/pending` with its best figure and the reason, and CI prints that list.
 

@@ -1,6 +1,6 @@
 # KOTAR datasheet
 
-KOTAR is the receive amplifier of a wearable ultrasound patch chip on IHP SG13G2. It amplifies the echo from a piezoelectric transducer by 20 dB into the 1 kohm, 2 pF input of the next stage, with an input impedance that resistors alone set to 50 ohm (a transducer fed through a cable) or 200 ohm (a transducer on the patch). The gain and the match are flat from 1 to 40 MHz.
+KOTAR is the receive amplifier of a wearable ultrasound patch chip on IHP SG13G2. It amplifies the echo from a piezoelectric transducer by 20 dB into the 1 kohm, 2 pF input of the next stage, with an input impedance that resistors alone set to 50 ohm (a transducer fed through a cable) or 200 ohm (a transducer on the patch). The match holds from 1 to 40 MHz. The gain at 40 MHz is 1.26 to 1.56 dB below its 5 MHz value over the corners in either range (1.49 dB at tt; gain bench without mismatch, `signoff sim signoff/kotar.toml gain --samples 0` at each corner, extracted core, 25 December 2026), and the -3 dB bandwidth is above 65 MHz.
 
 ## Design
 
@@ -19,7 +19,7 @@ KOTAR is a dual-loop, resistive indirect-feedback power-to-current amplifier bui
 
 With the copy ratio n = 1/8 and the folded fraction f = 1/2, the load current is i_out = v_X n / ((1 + n) Rf) and the input impedance is Zin = (R1 + R2)(1 + n) Rf / ((1 + n) Rf + f k R1), where k (about 0.95) is the fold's current gain. RANGE changes only R2: MR shorts R2b in the 50 ohm range. Both follow from the RPIA paper, section III, with the copy ratio written out.
 
-A servo holds the output units' current to a multiple of the 50 uA reference, with its crossover near 90 kHz, far below the band. Every npn13G2 sits under a MOS cascode whose gate follows a replica of its emitter, so that no npn13G2 sees more than 1.5 V between collector and emitter, also during start-up and power-down.
+A servo holds the output units' current to a multiple of the 50 uA reference, with its crossover near 90 kHz, far below the band. Every npn13G2 sits under a MOS cascode whose gate follows a replica of its emitter, so that no npn13G2 sees more than 1.5 V between collector and emitter, also during start-up and power-down, with the transducer at IN.
 
 KOTAR has no clocked logic. RANGE and PD are static levels, which thick-oxide inverters shift from DVDD to VDD, so the logic checks of the specification (a self-checking bench, a reset test in Icarus, the kit's OpenROAD flow) have nothing to judge.
 
@@ -43,7 +43,7 @@ KOTAR has no clocked logic. RANGE and PD are static levels, which thick-oxide in
 | VDD | 2.375 | 2.5 | 2.625 | V |
 | DVDD | 1.08 | 1.2 | 1.32 | V |
 | temperature | -20 | 27 | 85 | C |
-| IREF, drawn out of the pin | 45 | 50 | 55 | uA |
+| IREF, drawn out of the pin | | 50 | | uA |
 | IREF pin voltage, at which the reference source must work | 1.16 | 1.41 | 1.68 | V |
 | VDD rise time from zero, PD low or high | 10 | | 100 | us |
 | source resistance, 50 ohm range | | 50 | | ohm |
@@ -79,9 +79,9 @@ Over the three corners, from the CI run of 25 December 2026 (`.ci/run`, which ru
 | phase margin, signal loop | 200 ohm range, worst of three source cases | 54.2 | 76.4 | | deg | extracted core |
 | least distance of the loop's phase from -180 deg below its crossover | 50 / 200 ohm range, worst source case | 0.29 / 0.015 | 0.34 / 0.015 | | deg | extracted core |
 | phase margin, bias loop | | 88.9 | 89.2 | | deg | extracted core |
-| settling after a 10 us supply ramp | supply current within 1%, OUT within 5 mV | | 3.8 | 4.1 | us | extracted core |
+| settling after a 10 us supply ramp | transducer model at IN, supply current within 1%, OUT within 5 mV | | 3.8 | 4.1 | us | extracted core |
 | settling after a 1 us supply ramp | the same | | 7.8 | 7.8 | us | extracted core |
-| settling after PD release | also after a ramp with PD high | | 6.0 | 7.2 | us | extracted core |
+| settling after PD release | transducer model at IN, also after a ramp with PD high | | 6.0 | 7.2 | us | extracted core |
 | largest load voltage through PD entry and release | | | 0.48 | 0.70 | V | extracted core |
 | output settling after a RANGE change | within 1% of the final amplitude | | 86 | 86 | ns | extracted core |
 | overload recovery | 2 us bursts at 0.3 and 1 Vpp on the pad through each transducer, level within 1% and gain within 0.1 dB, worst case | 5.35 | 5.35 | 6.4 | us | extracted core |
@@ -149,17 +149,17 @@ The drawn core (`make plots`), 134 by 211 um. The README's Layout section lists 
 
 ## How to use it
 
-**Input.** The source must be AC coupled to IN, because IN sits at about 0.84 V, one Vbe above E. The benches use 10 nF behind the reference resistor and the transducer's own C0. The input is terminated above the band by 51 ohm and 5.4 pF to VSS, so the current loop stays bounded when IN is open.
+**Input.** The source must be AC coupled to IN, because IN sits at about 0.84 V, one Vbe above E. Connect the transducer to IN directly. Its own C0 blocks DC, and every start-up, power-down and device-voltage figure of this datasheet holds with the transducer models at IN. A resistive source behind a coupling capacitor, such as the AC benches' 10 nF behind the reference resistor, serves small-signal measurement only. After a supply ramp or a PD release that capacitor recharges through R2 before the loop starts, so the settling takes much longer. With 10 nF in the 200 ohm range or 100 nF in the 50 ohm range the output units fail the 1.5 V Vce limit at every ramp and release, and with 10 nF in the 50 ohm range the stage 1 load exceeds 1.32 V on a 100 us ramp at slow_cold. The input is terminated above the band by 51 ohm and 5.4 pF to VSS, so the current loop stays bounded when IN is open.
 
-**Reference.** Draw 50 uA out of IREF with a current source. Every bias current of KOTAR scales with it, and the servo holds the output units' current to it. The pin sits at 1.22 V at slow_cold, 1.41 V at tt and 1.63 V at fast_hot, and moves by about 55 mV for each 5 uA, so the source must hold its current anywhere from 1.16 to 1.68 V. Over 45 to 55 uA the gain at 5 MHz moves by less than 0.005 dB and the supply current by about 8.5% (`make iref`, schematic blocks with the extracted core, 50 ohm range, at the three corners). No other row was run away from 50 uA.
+**Reference.** Draw 50 uA out of IREF with a current source. Every bias current of KOTAR scales with it, and the servo holds the output units' current to it. The pin sits at 1.22 V at slow_cold, 1.41 V at tt and 1.63 V at fast_hot, and moves by about 55 mV for each 5 uA, so the source must hold its current anywhere from 1.16 to 1.68 V. Over 45 to 55 uA the gain at 5 MHz moves by less than 0.005 dB and the supply current by about 8.5% (`make iref`, schematic blocks with the extracted core, 50 ohm range, at the three corners). The rows hold at 50 uA. At 45 uA the THD at 500 mVpp fails -40 dBc at fast_hot.
 
 **RANGE.** RANGE low selects the 50 ohm match, RANGE high the 200 ohm match. It is a static DVDD level. The MR gate follows RANGE within 2.1 ns, and the output amplitude settles within 1% of its final value within 86 ns of a change, also during a tone. Change RANGE between echoes, not during one you want to keep.
 
-**Supply ramp.** The startup bench brings VDD up from zero in 1, 10 and 100 us. The amplifier settles after each, within 7.8 us of the end of the 1 us ramp and 4.1 us of the end of the 10 us ramp. Every device stays inside its rating on the 10 us ramp (vce bench), and on longer ramps it follows the supply. A 1 us ramp is not yet within the ratings: the Q3B and Q5 cascodes see up to 2.3 V for about 2 us, because their gate line comes up after OUT (`signoff/pending`). Use a regulator that rises in 10 us or more.
+**Supply ramp.** The startup bench brings VDD up from zero in 1, 10 and 100 us. The amplifier settles after each, within 7.8 us of the end of the 1 us ramp and 4.1 us of the end of the 10 us ramp. Every device stays inside its rating on the 10 us ramp (vce bench) with the transducer at IN; the vce bench checks no other ramp. A 1 us ramp is not yet within the ratings: the Q3B and Q5 cascodes see up to 2.3 V for about 2 us, because their gate line comes up after OUT (`signoff/pending`). Use a regulator that rises in 10 us or more.
 
-**Power-down.** PD high stops every current except the reference, the servo's preset and a 10 uA trickle in the output units, about 250 uA from VDD in all. After PD falls, the amplifier waits for its loop to start before it lets the cascode gates and the servo go, and the output is within 5 mV and the supply current within 1% of their final values within 7.2 us at the slowest corner (6.0 us at typical). That misses the project's 5 us row, so release PD at least 8 us before the first echo you want to keep. The load stays inside its 0 to 0.7 V range through the entry and the release (0.70 V at most, at slow_cold).
+**Power-down.** PD high stops every current except the reference, the servo's preset and a 10 uA trickle in the output units, about 250 uA from VDD in all. After PD falls, the amplifier waits for its loop to start before it lets the cascode gates and the servo go, and the output is within 5 mV and the supply current within 1% of their final values within 7.2 us at the slowest corner (6.0 us at typical). That misses the project's 5 us row, so with the transducer at IN release PD at least 8 us before the first echo you want to keep. The load stays inside its 0 to 0.7 V range through the entry and the release (0.70 V at most, at slow_cold).
 
-**Overload.** A transmit pulse that reaches IN drives the output into clipping. The overload bench plays a 2 us burst that puts 0.3 Vpp on the pad and one that puts 1 Vpp, the clamp level of a diode T/R switch, through each transducer. The load is back within 1% of its idle level and the gain within 0.1 dB after 5.35 to 6.4 us (6.4 us at fast_hot), which misses the project's 5 us row, listed as open in `signoff/pending`. No oscillation remains after the burst. The device ratings are checked without a burst only. At 1 Vpp the output units reach a Vce of 1.63 V and the stage 1 load 2.03 V (tt, measured before the power-down rework), above their ratings, so 1 Vpp at the pad is not yet a safe level (`signoff/pending`).
+**Overload.** A transmit pulse that reaches IN drives the output into clipping. The overload bench plays a 2 us burst that puts 0.3 Vpp on the pad and one that puts 1 Vpp, the clamp level of a diode T/R switch, through each transducer. The load is back within 1% of its idle level and the gain within 0.1 dB after 5.35 to 6.4 us (6.4 us at fast_hot), which misses the project's 5 us row, listed as open in `signoff/pending`. No oscillation remains after the burst. The device ratings are checked without a burst only. At 1 Vpp the output units reach a Vce of 1.63 V and the stage 1 load 2.03 V (tt, measured before the power-down rework), above their ratings (`signoff/pending`). The 0.3 Vpp burst also takes the output units above 1.5 V Vce and the stage 1 load above 1.32 V, so no overload level at the pad is yet within the ratings.
 
 **Output level.** OUT idles 0.33 V below VDD, and the load voltage cannot change sign, so the load swings at most about 0.7 Vpp. Distortion rises quickly above 500 mVpp, as the THD curve shows, so keep the echo at the pad below 50 mVpp for the rated THD.
 
@@ -168,6 +168,6 @@ The drawn core (`make plots`), 134 by 211 um. The README's Layout section lists 
 - The wiring resistance inside the core. The extraction carries capacitance only. The bounds computed from the drawn shapes (Rf's wiring 0.67% of Rf, at most 0.37 ohm from X to any base of Q1, both divider ratios within 0.2%) are the only figures for it.
 - The other four blocks as drawn. They are simulated from their schematics with estimated loads for the runs between blocks, and have no layout, DRC or LVS.
 - Antenna rules and metal density, which the sign-off leaves to the chip.
-- Voltages across devices beyond the project's own rows (Vce of every npn13G2, the LV devices' terminal voltages), and any device voltage during an overload burst or a supply ramp faster than 10 us.
+- Voltages across devices beyond the project's own rows (Vce of every npn13G2, the LV devices' terminal voltages), and any device voltage during an overload burst or a supply ramp other than 10 us, where both burst levels and the 1 us ramp fail (Overload, Supply ramp).
 - Noise of the bias and the reference source, ESD at the pads, and the time-gain-control stage that a later phase adds.
 - Corners other than the three, except for the crossings in `doc/crossings.rst`, which were run outside CI on 25 December 2026 with the extracted core.
