@@ -380,9 +380,9 @@ below 1 MHz, power-down edges, the drawn wiring and the measurement code.
        built yet.
      - signoff/pending (pad_cells)
    * - 40
-     - The datasheet left a capacitor-coupled resistive source, IREF at
-       45 uA and the 0.3 Vpp burst as safe, and overstated the gain at
-       40 MHz and the crossings.
+     - The datasheet passed a capacitor-coupled resistive source, 45 uA
+       IREF and the 0.3 Vpp burst as safe, and overstated the 40 MHz gain
+       and the crossings.
      - misleads users
-     - Conditions stated where they hold.
-     - datasheet, README
+     - Conditions named in the text.
+     - gain bench (40 MHz); signoff/pending (overload_vce_burst)

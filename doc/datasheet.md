@@ -168,6 +168,6 @@ The drawn core (`make plots`), 134 by 211 um. The README's Layout section lists 
 - The wiring resistance inside the core. The extraction carries capacitance only. The bounds computed from the drawn shapes (Rf's wiring 0.67% of Rf, at most 0.37 ohm from X to any base of Q1, both divider ratios within 0.2%) are the only figures for it.
 - The other four blocks as drawn. They are simulated from their schematics with estimated loads for the runs between blocks, and have no layout, DRC or LVS.
 - Antenna rules and metal density, which the sign-off leaves to the chip.
-- Voltages across devices beyond the project's own rows (Vce of every npn13G2, the LV devices' terminal voltages), and any device voltage during an overload burst or a supply ramp other than 10 us, where both burst levels and the 1 us ramp fail (Overload, Supply ramp).
+- Voltages across devices beyond the project's own rows (Vce of every npn13G2, the LV devices' terminal voltages), and any device voltage during an overload burst or a supply ramp other than 10 us.
 - Noise of the bias and the reference source, ESD at the pads, and the time-gain-control stage that a later phase adds.
 - Corners other than the three, except for the crossings in `doc/crossings.rst`, which were run outside CI on 25 December 2026 with the extracted core.
